@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# Makefile   LACT netlists, controller image, main job and tests
+# ----------------------------------------------------------------------------
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all build netlists cal test signoff clean
+
+# Main job: wake, calibrate and filter at typical
+all: cal
+
+build: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/cells -N $*.spice $<
+	@test -s $@
+
+cells/lact_dac.sch cells/lact_dac.sym: cells/draw_dac.py
+	python3 cells/draw_dac.py
+
+cal: build
+	signoff sim signoff/lact.toml cal --corner tt
+
+test: build
+	python3 -m pytest -q tests
+
+signoff: build
+	signoff run signoff/lact.toml
+
+clean:
+	rm -rf build spec
+
+include mk/*.mk

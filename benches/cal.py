@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# cal.py   wake, calibrate, then filter figures at the found code
+# ----------------------------------------------------------------------------
+import sys
+
+from simulate import (ROOT, RESISTOR, SOURCE, BenchError, bits, includes, ix_of, measured, run,
+                      setting)
+from lact_meas import (MeasurementError, cutoff_hz, dc_gain_db, integrated_noise_rms, read_complex,
+                       read_real, thd_dbc)
+
+WAKE_AT = 2e-6
+CALIBRATION_END = 56e-6
+PRECAL_CODE = 32
+THD_FREQUENCY = 50e3
+
+
+# ----------------------------------------------------------------------------
+# Common bench parts
+# ----------------------------------------------------------------------------
+
+def supplies(vdd):
+    return f"""vdd   vdd 0 {vdd}
+vss   vss 0 0
+iref  0 iref 1u
+clp   outp 0 2p
+cln   outn 0 2p
+"""
+
+
+def inputs(drive):
+    # The sensor returns its common mode to vcm; each side has the 1 kOhm source.
+    return f"""vin   vin 0 {drive}
+ep    sp vcm vin 0 0.5
+en_   sn vcm vin 0 -0.5
+rsp   sp inp {SOURCE:g}
+rsn   sn inn {SOURCE:g}
+"""
+
+
+def static_logic(vdd, code):
+    lines = [f"vc{index} c{index} 0 {vdd * bit}" for index, bit in enumerate(bits(code))]
+    # After ready: replica reset closed, no ramp, latch idle, comparator powered down
+    lines += [f"vrst rsti 0 {vdd}", "vrun runi 0 0", "vfire firei 0 0", "vboost boosti 0 0",
+              f"vpd pdi 0 {vdd}", f"ven en 0 {vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+# Devices meant to be saturated, for the headroom margins (Vds - Vdsat)
+SATURATED = [
+    ("int1_follower", "xint1.xmbp", "nfet_01v8_lvt"),
+    ("int1_charge", "xint1.xmdp", "nfet_01v8_lvt"),
+    ("int1_cross", "xint1.xmxp", "nfet_01v8_lvt"),
+    ("int1_copy", "xint1.xmop", "nfet_01v8_lvt"),
+    ("int1_cascode", "xint1.xmkp", "nfet_01v8_lvt"),
+    ("int1_ix_sink", "xint1.xmsxp", "nfet_01v8"),
+    ("int1_ib_sink", "xint1.xmsbp", "nfet_01v8"),
+    ("int1_out_copy", "xint1.xmpap", "pfet_01v8_lvt"),
+    ("int2_cascode", "xint2.xmkp", "nfet_01v8_lvt"),
+    ("int2_out_copy", "xint2.xmpap", "pfet_01v8_lvt"),
+    ("dac_source", "xdac.xmo1gpf_0", "pfet_01v8"),
+    ("dac_cascode", "xdac.xmo1gpf_k", "pfet_01v8"),
+    ("output_sink", "xout.xmsp", "nfet_01v8"),
+    ("vcm_sink", "xbias.xmnfs", "nfet_01v8"),
+]
+
+
+def margin_lines():
+    lines = []
+    for name, path, model in SATURATED:
+        device = f"@m.xcore.{path}.msky130_fd_pr__{model}"
+        lines.append(f"let sat_{name}_mv = 1000*(abs({device}[vds]) - abs({device}[vdsat]))")
+    lines.append("print " + " ".join(f"sat_{name}_mv" for name, _, _ in SATURATED))
+    return "\n".join(lines)
+
+
+CORE = ("xcore vdd vss inp inn outp outn vcm iref en c0 c1 c2 c3 c4 c5 rsti runi firei boosti pdi cmp "
+        "lact_core\n")
+
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+
+def calibrate(work, vdd):
+    deck = f"""* LACT wake and calibration
+{includes(core_only=False)}
+{supplies(vdd)}{inputs("dc 0")}
+vclk  clkx 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk  clkx clk 50
+venx  enx 0 PWL(0 0 {WAKE_AT} 0 {WAKE_AT + 5e-9} {vdd})
+renx  enx en 50
+xdut  vdd vss inp inn outp outn vcm iref clk en ready code5 code4 code3 code2 code1 code0 lact
+cr    ready 0 10f
+c5    code5 0 10f
+c4    code4 0 10f
+c3    code3 0 10f
+c2    code2 0 10f
+c1    code1 0 10f
+c0    code0 0 10f
+.tran 20n {CALIBRATION_END}
+.control
+set num_threads=1
+save ready code5 code4 code3 code2 code1 code0
+run
+meas tran t_ready when v(ready)={vdd / 2} rise=1
+meas tran bit5 find v(code5) at={CALIBRATION_END - 1e-7}
+meas tran bit4 find v(code4) at={CALIBRATION_END - 1e-7}
+meas tran bit3 find v(code3) at={CALIBRATION_END - 1e-7}
+meas tran bit2 find v(code2) at={CALIBRATION_END - 1e-7}
+meas tran bit1 find v(code1) at={CALIBRATION_END - 1e-7}
+meas tran bit0 find v(code0) at={CALIBRATION_END - 1e-7}
+.endc
+.end
+"""
+    log = run(work, "calibrate", deck)
+    measured(log, "t_ready")
+    code = 0
+    for index in range(6):
+        level = measured(log, f"bit{index}") / vdd
+        if 0.1 < level < 0.9:
+            raise BenchError(f"code bit {index} sits at {level:.2f} of vdd")
+        code |= (level > 0.5) << index
+    return code
+
+
+def response(work, vdd, code, name):
+    deck = f"""* LACT core response at code {code}
+{includes(core_only=True)}
+{supplies(vdd)}{inputs("dc 0 ac 1")}{static_logic(vdd, code)}{CORE}
+.control
+set num_threads=1
+set wr_singlescale
+op
+{margin_lines()}
+ac dec 40 1k 10meg
+let h = v(outp) - v(outn)
+wrdata {name}.txt h
+.endc
+.end
+"""
+    log = run(work, name, deck)
+    margins = {label: measured(log, f"sat_{label}_mv") for label, _, _ in SATURATED}
+    freq, (h,) = read_complex(f"{work}/{name}.txt", count=1, single_scale=True)
+    return freq, h, margins
+
+
+def noise(work, vdd, code):
+    # KLU breaks .noise, so this run uses the sparse solver.
+    deck = f"""* LACT core input-referred noise at code {code}
+{includes(core_only=True)}
+{supplies(vdd)}{inputs("dc 0 ac 1")}{static_logic(vdd, code)}{CORE}
+.options sparse
+.control
+set num_threads=1
+set wr_singlescale
+noise v(outp,outn) vin dec 20 1 1meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+    run(work, "noise", deck)
+    freq, (density,) = read_real(f"{work}/noise.txt", count=1, single_scale=True)
+    return integrated_noise_rms(freq, density, 1.0, 200e3)
+
+
+def distortion(work, vdd, code):
+    # Peak current in each input resistor is half the integrator bias.
+    amplitude = ix_of(code) * (RESISTOR + SOURCE)
+    periods = 8
+    stop = periods / THD_FREQUENCY
+    deck = f"""* LACT core THD at 50 kHz, code {code}
+{includes(core_only=True)}
+{supplies(vdd)}{inputs(f"SIN(0 {amplitude:.6g} {THD_FREQUENCY:g})")}{static_logic(vdd, code)}{CORE}
+.control
+set num_threads=1
+set wr_singlescale
+save outp outn
+tran 10n {stop} 0 20n
+let d = v(outp) - v(outn)
+wrdata thd.txt d
+.endc
+.end
+"""
+    run(work, "thd", deck)
+    time, (signal,) = read_real(f"{work}/thd.txt", count=1, single_scale=True)
+    # The first four periods carry the start-up transient
+    keep = time >= 3.5 / THD_FREQUENCY
+    return thd_dbc(time[keep], signal[keep], THD_FREQUENCY, periods=4)
+
+
+def main():
+    work = setting("SIGNOFF_DIR")
+    vdd = float(setting("SIGNOFF_VDD"))
+
+    code = calibrate(work, vdd)
+    freq, h, margins = response(work, vdd, code, "ac")
+    freq_pre, h_pre, _ = response(work, vdd, PRECAL_CODE, "ac_precal")
+
+    figures = {
+        "code": code,
+        "fc_khz": cutoff_hz(freq, h) / 1e3,
+        "gain_db": dc_gain_db(freq, h),
+        "fc_precal_khz": cutoff_hz(freq_pre, h_pre) / 1e3,
+        "vn_uv": noise(work, vdd, code) * 1e6,
+        "thd_dbc": distortion(work, vdd, code),
+    }
+    figures.update({f"sat_{label}_mv": value for label, value in margins.items()})
+    figures["sat_min_mv"] = min(margins.values())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as problem:
+        print(f"cal: {problem}", file=sys.stderr)
+        sys.exit(1)

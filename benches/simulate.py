@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# simulate.py   shared pieces of the Python command benches
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+# DAC full-scale reference, I(code) = IX0 (32 + code)/64 (lact_dac)
+IX0 = 1.2e-6
+RESISTOR = 100e3
+SOURCE = 1e3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def ix_of(code):
+    return IX0 * (32 + code) / 64
+
+
+def bits(code):
+    return [(code >> index) & 1 for index in range(6)]
+
+
+def includes(core_only):
+    """Model, cell and level includes for a deck written by a bench."""
+    lines = [".include %s" % setting("SIGNOFF_HEADER"),
+             ".include %s" % setting("SIGNOFF_NETLIST"),
+             ".include %s" % (ROOT / "spice" / "lact_core.spice")]
+    if not core_only:
+        image = ROOT / "build" / "rtl" / "lact_ctrl.vvp"
+        if not image.is_file():
+            raise BenchError(f"{image} is missing; run make rtl")
+        lines += [".include %s" % (ROOT / "spice" / "lact.spice"),
+                  '.model lact_ctrl d_cosim simulation="ivlng" sim_args=["%s"] delay=1n' % image]
+    return "\n".join(lines)
+
+
+# ngspice says this when a failed operating point fell back to a transient one
+FALLBACK = re.compile(r"transient op", re.IGNORECASE)
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|unable to open|can't find|could not find",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+def run(work, name, deck, allow_fallback=False):
+    """Run one deck with ngspice in batch mode; return its log text."""
+    path = Path(work) / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
+                            timeout=3000)
+    log = result.stdout + result.stderr
+    (Path(work) / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}; see {name}.log")
+    if ERROR.search(log):
+        raise BenchError(f"{name}: ngspice reported an error; see {name}.log")
+    if not allow_fallback and FALLBACK.search(log):
+        raise BenchError(f"{name}: the operating point needed a transient fallback; see {name}.log")
+    return log
+
+
+def measured(log, name):
+    """A value printed by .meas or print as 'name = value'."""
+    match = re.search(r"^%s\s*=\s*([-+0-9.eE]+)" % re.escape(name), log, re.MULTILINE)
+    if not match:
+        raise BenchError(f"{name} was not printed")
+    return float(match.group(1))

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# draw_dac.py   draws the lact_dac schematic and symbol arrays
+# ----------------------------------------------------------------------------
+"""Writes cells/lact_dac.sch and cells/lact_dac.sym.
+
+The DAC is thirteen copies of one switched-unit output, too repetitive to
+place by hand. Edit the sizes here and rerun; the schematic says it was drawn
+by this script.
+"""
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+UNIT_W     = 0.5     # one unit, IX0/64
+UNIT_L     = 4
+CASCODE_L  = 1
+SWITCH_W   = 0.42
+SWITCH_L   = 0.15
+REPLICA_L  = 18.5    # copy ratio about 0.16, centres the cutoff at typical
+WEIGHTS    = [1, 2, 4, 8, 16, 32]
+
+MAIN = ["o1fp", "o1gp", "o1fn", "o1gn", "o1x", "o1b",
+        "o2fp", "o2gp", "o2fn", "o2gn", "o2x", "o2b"]
+
+PORTS = (["vdd", "vss", "nbias", "boost"] + ["b%d" % i for i in range(6)]
+         + ["b%db" % i for i in range(6)] + MAIN + ["rep"])
+
+MOS_AREAS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
+             'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
+             'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"]
+        self.count = 0
+        self.slot = 0
+
+    def text(self, words, x, y, size=0.2):
+        self.lines.append("T {%s} %d %d 0 0 %s %s {}\n" % (words, x, y, size, size))
+
+    def label(self, x, y, net):
+        self.count += 1
+        self.lines.append("C {lab_pin.sym} %d %d 0 0 {name=l%d lab=%s}\n" % (x, y, self.count, net))
+
+    def next_place(self, row_length=8):
+        x, y = 260 * (self.slot % row_length), 200 * (self.slot // row_length)
+        self.slot += 1
+        return x, y
+
+    def mos(self, kind, name, drain, gate, source, bulk, width, length, reason=None, fingers=1):
+        x, y = self.next_place()
+        self.lines.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s L=%s W=%s nf=%d mult=1 model=%s spiceprefix=X\n%s}\n"
+                          % (kind, x, y, name, length, width, fingers, kind, MOS_AREAS))
+        top, bottom = (drain, source) if kind.startswith("nfet") else (source, drain)
+        self.label(x + 20, y - 30, top)
+        self.label(x + 20, y + 30, bottom)
+        self.label(x - 20, y, gate)
+        self.label(x + 20, y, bulk)
+        if reason:
+            self.text(reason, x - 60, y + 45, 0.15)
+
+    def wire(self, net, value):
+        x, y = self.next_place()
+        self.lines.append("C {capa.sym} %d %d 0 0 {name=Cw_%s m=1 value=%s footprint=1206 device=\"wire estimate\"}\n"
+                          % (x, y, net, value))
+        self.label(x, y - 30, net)
+        self.label(x, y + 30, "vss")
+
+
+def group(sheet, prefix, weight, output, bit, length, first, series=1):
+    # Every group is weight fingers of one unit, so all share the unit's bin.
+    # A replica group is one long device: a series stack of units settled too
+    # slowly through its nA inner nodes after each code step.
+    width = round(UNIT_W * weight, 4)
+    top = "vdd"
+    for level in range(series):
+        node = "%s_s%d" % (prefix, level) if level < series - 1 else "%s_c" % prefix
+        sheet.mos("pfet_01v8", "M%s_%d" % (prefix, level), node, "vdp", top, "vdd", width, length,
+                  "%g units on the fixed line, L = %g" % (weight, length) if first else None, fingers=weight)
+        top = node
+    drain = output if bit is None else "%s_k" % prefix
+    sheet.mos("pfet_01v8", "M%s_k" % prefix, drain, "vdc", top, "vdd", width, CASCODE_L,
+              "cascode, same fingers" if first else None, fingers=weight)
+    if bit is not None:
+        sheet.mos("pfet_01v8", "M%s_o" % prefix, output, "b%db" % bit, drain, "vdd", SWITCH_W, SWITCH_L,
+                  "minimum switch to the output" if first else None)
+        sheet.mos("pfet_01v8", "M%s_d" % prefix, "dump", "b%d" % bit, drain, "vdd", SWITCH_W, SWITCH_L,
+                  "and to the dump" if first else None)
+
+
+def output(sheet, name, replica=False):
+    length = REPLICA_L if replica else UNIT_L
+    first = name in ("o1fp", "rep")
+    group(sheet, name + "f", 31 if replica else 32, name, None, length, first)
+    if replica:
+        # half a replica unit, two long devices in series, so the search rounds
+        group(sheet, name + "h", 1, name, None, length, True, series=2)
+    for bit, weight in enumerate(WEIGHTS):
+        group(sheet, "%s%d" % (name, bit), weight, name, bit, length, first and bit == 0)
+    sheet.wire(name, "10f")
+
+
+def draw():
+    sheet = Sheet()
+    sheet.text("lact_dac  six-bit offset-binary switched-unit current DAC", 0, -500, 0.5)
+    sheet.text("Drawn by cells/draw_dac.py, do not edit by hand. I(code) = IX0 (32 + code)/64, IX0 = 1.2 uA. "
+               "Cw_* are wiring estimates.", 0, -440, 0.25)
+    for index, port in enumerate(PORTS):
+        kind = "iopin" if port in ("vdd", "vss") else ("opin" if port in MAIN + ["rep"] else "ipin")
+        sheet.lines.append("C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}\n" % (kind, -400 + 20 * index, index, port))
+
+    # fixed bias lines
+    sheet.mos("nfet_01v8", "MNR", "vdp", "nbias", "vss", "vss", 4.8, 4, "IX0 = 1.2 uA from iref")
+    sheet.mos("pfet_01v8", "MPR", "vdp", "vdp", "vdd", "vdd", UNIT_W * 64, UNIT_L, "64 units, sets the unit density", fingers=64)
+    sheet.mos("nfet_01v8", "MNC", "vdc", "nbias", "vss", "vss", 4, 4, "1 uA for the cascode line")
+    sheet.mos("pfet_01v8", "MPC", "vdc", "vdc", "vdd", "vdd", 1, 8, "low W/L: about 0.2 V across each source")
+    sheet.mos("nfet_01v8", "MNB1", "vdp_boost", "nbias", "vss", "vss", 40, 4, "10 uA slews the lines at wake")
+    sheet.mos("nfet_01v8", "MNB2", "vdp", "boost", "vdp_boost", "vss", 2, 0.5, None)
+    sheet.mos("nfet_01v8", "MNB3", "vdc_boost", "nbias", "vss", "vss", 8, 4, None)
+    sheet.mos("nfet_01v8", "MNB4", "vdc", "boost", "vdc_boost", "vss", 2, 0.5, None)
+    sheet.mos("nfet_01v8", "MND", "dump", "dump", "vss", "vss", 4, 1, "dump diode near the outputs' level")
+    for net, value in (("vdp", "50f"), ("vdc", "50f"), ("dump", "30f")):
+        sheet.wire(net, value)
+
+    for name in MAIN:
+        output(sheet, name)
+    output(sheet, "rep", replica=True)
+
+    (HERE / "lact_dac.sch").write_text("".join(sheet.lines))
+
+    height = 20 * len(PORTS)
+    symbol = ["v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
+              "template=\"name=x1\"\n}\nV {}\nS {}\nE {}\n",
+              "L 4 -80 -20 80 -20 {}\nL 4 80 -20 80 %d {}\nL 4 80 %d -80 %d {}\nL 4 -80 %d -80 -20 {}\n"
+              % (height, height, height, height)]
+    for index, port in enumerate(PORTS):
+        y = 20 * index
+        direction = "inout" if port in ("vdd", "vss") else ("out" if port in MAIN + ["rep"] else "in")
+        symbol.append("B 5 -102.5 %.1f -97.5 %.1f {name=%s dir=%s}\nL 4 -100 %d -80 %d {}\nT {%s} -75 %d 0 0 0.15 0.15 {}\n"
+                      % (y - 2.5, y + 2.5, port, direction, y, y, port, y - 5))
+    symbol.append("T {@symname} -60 -45 0 0 0.3 0.3 {}\nT {@name} 85 -35 0 0 0.2 0.2 {}\n")
+    (HERE / "lact_dac.sym").write_text("".join(symbol))
+
+
+if __name__ == "__main__":
+    draw()

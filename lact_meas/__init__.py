@@ -1,0 +1,18 @@
+# ----------------------------------------------------------------------------
+# __init__.py   LACT measurement package
+# ----------------------------------------------------------------------------
+from .errors import MeasurementError
+from .wrdata import read_wrdata, read_real, read_complex
+from .response import (cutoff_hz, dc_gain_db, gain_db_at, phase_margin_deg,
+                       integrated_noise_rms)
+from .waveform import thd_dbc, settling_time
+from .compare import worst, worst_entry, fc_err_pct
+
+__all__ = [
+    "MeasurementError",
+    "read_wrdata", "read_real", "read_complex",
+    "cutoff_hz", "dc_gain_db", "gain_db_at", "phase_margin_deg",
+    "integrated_noise_rms",
+    "thd_dbc", "settling_time",
+    "worst", "worst_entry", "fc_err_pct",
+]
