@@ -15,12 +15,13 @@ HERE = Path(__file__).resolve().parent
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
-UNIT_W     = 0.5     # one unit, IX0/64
+FINGER_W   = 0.5     # every DAC device is fingers of 0.5/4, one model bin
 UNIT_L     = 4
+MAIN_FINGERS = 2     # a main unit, IX0/64, is two fingers
+                     # and a replica unit one, so the copy ratio is exactly 1/2
 CASCODE_L  = 1
 SWITCH_W   = 0.42
 SWITCH_L   = 0.15
-REPLICA_L  = 18.5    # copy ratio about 0.16, centres the cutoff at typical
 WEIGHTS    = [1, 2, 4, 8, 16, 32]
 
 MAIN = ["o1fp", "o1gp", "o1fn", "o1gn", "o1x", "o1b",
@@ -72,20 +73,17 @@ class Sheet:
         self.label(x, y + 30, "vss")
 
 
-def group(sheet, prefix, weight, output, bit, length, first, series=1):
-    # Every group is weight fingers of one unit, so all share the unit's bin.
-    # A replica group is one long device: a series stack of units settled too
-    # slowly through its nA inner nodes after each code step.
-    width = round(UNIT_W * weight, 4)
+def group(sheet, prefix, fingers, output, bit, first, series=1):
+    width = round(FINGER_W * fingers, 4)
     top = "vdd"
     for level in range(series):
         node = "%s_s%d" % (prefix, level) if level < series - 1 else "%s_c" % prefix
-        sheet.mos("pfet_01v8", "M%s_%d" % (prefix, level), node, "vdp", top, "vdd", width, length,
-                  "%g units on the fixed line, L = %g" % (weight, length) if first else None, fingers=weight)
+        sheet.mos("pfet_01v8", "M%s_%d" % (prefix, level), node, "vdp", top, "vdd", width, UNIT_L,
+                  "%d fingers on the fixed line" % fingers if first else None, fingers=fingers)
         top = node
     drain = output if bit is None else "%s_k" % prefix
     sheet.mos("pfet_01v8", "M%s_k" % prefix, drain, "vdc", top, "vdd", width, CASCODE_L,
-              "cascode, same fingers" if first else None, fingers=weight)
+              "cascode, same fingers" if first else None, fingers=fingers)
     if bit is not None:
         sheet.mos("pfet_01v8", "M%s_o" % prefix, output, "b%db" % bit, drain, "vdd", SWITCH_W, SWITCH_L,
                   "minimum switch to the output" if first else None)
@@ -94,14 +92,15 @@ def group(sheet, prefix, weight, output, bit, length, first, series=1):
 
 
 def output(sheet, name, replica=False):
-    length = REPLICA_L if replica else UNIT_L
+    per_unit = 1 if replica else MAIN_FINGERS
     first = name in ("o1fp", "rep")
-    group(sheet, name + "f", 31 if replica else 32, name, None, length, first)
+    # The replica's fixed group is 29.5 units against the main outputs' 32: the
+    # half unit makes the search round, and 2.5 units centre the cutoff at tt.
+    group(sheet, name + "f", (29 if replica else 32) * per_unit, name, None, first)
     if replica:
-        # half a replica unit, two long devices in series, so the search rounds
-        group(sheet, name + "h", 1, name, None, length, True, series=2)
+        group(sheet, name + "h", 1, name, None, True, series=2)
     for bit, weight in enumerate(WEIGHTS):
-        group(sheet, "%s%d" % (name, bit), weight, name, bit, length, first and bit == 0)
+        group(sheet, "%s%d" % (name, bit), weight * per_unit, name, bit, first and bit == 0)
     sheet.wire(name, "10f")
 
 
@@ -116,13 +115,22 @@ def draw():
 
     # fixed bias lines
     sheet.mos("nfet_01v8", "MNR", "vdp", "nbias", "vss", "vss", 4.8, 4, "IX0 = 1.2 uA from iref")
-    sheet.mos("pfet_01v8", "MPR", "vdp", "vdp", "vdd", "vdd", UNIT_W * 64, UNIT_L, "64 units, sets the unit density", fingers=64)
+    sheet.mos("pfet_01v8", "MPR", "vdp", "vdp", "vdd", "vdd", FINGER_W * 64 * MAIN_FINGERS, UNIT_L,
+              "64 units, sets the unit density", fingers=64 * MAIN_FINGERS)
     sheet.mos("nfet_01v8", "MNC", "vdc", "nbias", "vss", "vss", 4, 4, "1 uA for the cascode line")
     sheet.mos("pfet_01v8", "MPC", "vdc", "vdc", "vdd", "vdd", 1, 8, "low W/L: about 0.2 V across each source")
-    sheet.mos("nfet_01v8", "MNB1", "vdp_boost", "nbias", "vss", "vss", 40, 4, "10 uA slews the lines at wake")
-    sheet.mos("nfet_01v8", "MNB2", "vdp", "boost", "vdp_boost", "vss", 2, 0.5, None)
-    sheet.mos("nfet_01v8", "MNB3", "vdc_boost", "nbias", "vss", "vss", 8, 4, None)
-    sheet.mos("nfet_01v8", "MNB4", "vdc", "boost", "vdc_boost", "vss", 2, 0.5, None)
+    # Boost: during the bias wait a diode of four times the width joins each
+    # line with four times the current, so the line slews fast and keeps its
+    # voltage when the boost ends.
+    sheet.mos("pfet_01v8", "MPRB", "vdp_boost", "vdp", "vdd", "vdd", FINGER_W * 256 * MAIN_FINGERS, UNIT_L,
+              "4x the reference diode, same density", fingers=256 * MAIN_FINGERS)
+    sheet.mos("nfet_01v8", "MNRJ", "vdp", "boost", "vdp_boost", "vss", 2, 0.15, None)
+    sheet.mos("nfet_01v8", "MNRS", "vdp_boost", "boost", "vdp_sink", "vss", 2, 0.15, None)
+    sheet.mos("nfet_01v8", "MNRB", "vdp_sink", "nbias", "vss", "vss", 19.2, 4, "4.8 uA while boost is high")
+    sheet.mos("pfet_01v8", "MPCB", "vdc_boost", "vdc", "vdd", "vdd", 4, 8, "4x the cascode diode")
+    sheet.mos("nfet_01v8", "MNCJ", "vdc", "boost", "vdc_boost", "vss", 2, 0.15, None)
+    sheet.mos("nfet_01v8", "MNCS", "vdc_boost", "boost", "vdc_sink", "vss", 2, 0.15, None)
+    sheet.mos("nfet_01v8", "MNCB", "vdc_sink", "nbias", "vss", "vss", 16, 4, "4 uA while boost is high")
     sheet.mos("nfet_01v8", "MND", "dump", "dump", "vss", "vss", 4, 1, "dump diode near the outputs' level")
     for net, value in (("vdp", "50f"), ("vdc", "50f"), ("dump", "30f")):
         sheet.wire(net, value)

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {lact_caps  common-centroid MIM array, 34 units} 0 -260 0 0 0.4 0.4 {}
-T {unit 24.85 x 24.85 um gives 1.25 pF at 2 fF/um2; 8 units make each 10 pF integrator capacitor, 2 units the 2.5 pF replica} 0 -220 0 0 0.25 0.25 {}
+T {lact_caps  MIM array, 38 units} 0 -260 0 0 0.4 0.4 {}
+T {unit 24.85 x 24.85 um gives 1.25 pF at 2 fF/um2. Eight units make each 10 pF integrator capacitor.} 0 -220 0 0 0.25 0.25 {}
+T {Six units make the 7.5 pF replica: with the copy ratio of 1/2 the ramp meets vref at the target cutoff.} 0 -195 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -150 0 0 {name=p0 lab=c1p}
 C {iopin.sym} -200 -130 0 0 {name=p1 lab=c1n}
 C {iopin.sym} -200 -110 0 0 {name=p2 lab=c2p}
@@ -114,3 +115,15 @@ C {lab_pin.sym} 0 630 0 0 {name=l33b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C34 model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=l34a lab=crep}
 C {lab_pin.sym} 100 630 0 0 {name=l34b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C35 model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 570 0 0 {name=l35a lab=crep}
+C {lab_pin.sym} 200 630 0 0 {name=l35b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C36 model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l36a lab=crep}
+C {lab_pin.sym} 300 630 0 0 {name=l36b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C37 model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 570 0 0 {name=l37a lab=crep}
+C {lab_pin.sym} 400 630 0 0 {name=l37b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C38 model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 570 0 0 {name=l38a lab=crep}
+C {lab_pin.sym} 500 630 0 0 {name=l38b lab=vss}

@@ -247,26 +247,26 @@ C {lab_pin.sym} 1520 1230 0 0 {name=l138 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 1200 0 0 {name=l139 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1520 1200 0 0 {name=l140 sig_type=std_logic lab=vss}
 T {IB diode} 1440 1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MSBP L=8 W=33 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MSBP L=8 W=34.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1370 0 0 {name=l141 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 1430 0 0 {name=l142 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1400 0 0 {name=l143 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 1400 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {IA + IB sink: 33/16 trims gain for the slope's rise with current} -60 1445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=MSBN L=8 W=33 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {IA + IB sink: 34.4/16 sets IB = 1.15 IA, trimming the gain for the slope rise with current} -60 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=MSBN L=8 W=34.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 1370 0 0 {name=l145 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 320 1430 0 0 {name=l146 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1400 0 0 {name=l147 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 320 1400 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MPS L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MPS L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 1430 0 0 {name=l149 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 620 1370 0 0 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1400 0 0 {name=l151 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 620 1400 0 0 {name=l152 sig_type=std_logic lab=vdd}
-T {0.25 uA for the level stack} 540 1445 0 0 0.15 0.15 {}
+T {1 uA for the level stack, the bias diode's own size} 540 1445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1400 0 0 {name=MS1 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1370 0 0 {name=l153 sig_type=std_logic lab=s1}
@@ -286,19 +286,37 @@ C {lab_pin.sym} 1520 1370 0 0 {name=l161 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1520 1430 0 0 {name=l162 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1480 1400 0 0 {name=l163 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1520 1400 0 0 {name=l164 sig_type=std_logic lab=s2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MSF L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MSF1 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1570 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1630 0 0 {name=l166 sig_type=std_logic lab=vdl}
 C {lab_pin.sym} -20 1600 0 0 {name=l167 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 20 1600 0 0 {name=l168 sig_type=std_logic lab=vdl}
-T {follower: MB and MD drains at about 0.55 V to cut DIBL error} -60 1645 0 0 0.15 0.15 {}
-C {capa.sym} 300 1600 0 0 {name=Cw_vdl m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 1570 0 0 {name=l169 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} 300 1630 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {capa.sym} 600 1600 0 0 {name=Cw_ix m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 1570 0 0 {name=l171 sig_type=std_logic lab=ix}
-C {lab_pin.sym} 600 1630 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {capa.sym} 900 1600 0 0 {name=Cw_ib m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 1570 0 0 {name=l173 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 900 1630 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {four follower units: vdl near two loop Vgs, so MB and MD see the diodes' Vds} -60 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1600 0 0 {name=MSF2 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 1570 0 0 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1630 0 0 {name=l170 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 280 1600 0 0 {name=l171 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 320 1600 0 0 {name=l172 sig_type=std_logic lab=vdl}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1600 0 0 {name=MSF3 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 1570 0 0 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1630 0 0 {name=l174 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 580 1600 0 0 {name=l175 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 620 1600 0 0 {name=l176 sig_type=std_logic lab=vdl}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1600 0 0 {name=MSF4 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 1570 0 0 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1630 0 0 {name=l178 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 880 1600 0 0 {name=l179 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 920 1600 0 0 {name=l180 sig_type=std_logic lab=vdl}
+C {capa.sym} 1200 1600 0 0 {name=Cw_vdl m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1200 1570 0 0 {name=l181 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 1200 1630 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {capa.sym} 1500 1600 0 0 {name=Cw_ix m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1500 1570 0 0 {name=l183 sig_type=std_logic lab=ix}
+C {lab_pin.sym} 1500 1630 0 0 {name=l184 sig_type=std_logic lab=vss}
+C {capa.sym} 0 1800 0 0 {name=Cw_ib m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 1770 0 0 {name=l185 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 0 1830 0 0 {name=l186 sig_type=std_logic lab=vss}

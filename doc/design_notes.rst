@@ -65,3 +65,127 @@ The wake boost first pulled extra current through the pbias diode. That
 raised every PMOS copy fivefold for four cycles instead of only slewing the
 line, and threw the reference into a slow recovery. The boost is now kept
 in the DAC's own fixed lines only.
+
+3.2 Reference too slow to settle for the first ramp
+---------------------------------------------------
+At 0.25 uA a branch the reference took 15 to 20 us to settle after wake,
+because each 8-unit gate is about 2 pF and its feed mirrors were long
+pfet_01v8 devices slewing from vdd. In the whole-circuit run vref was still
+at 47 mV during the MSB ramp, so the MSB was always cleared and the search
+ended at code 31. The branches now run at 1 uA with shorter feed mirrors,
+and vref settles within 8 to 10 us of pd falling, before the first decision.
+The reference is powered down after ready, so the extra current does not
+count in the enabled power.
+
+3.3 Local bias gating shared charge with the lines
+--------------------------------------------------
+The reference's local nbias copy once carried 2,000 um2 of sink gates. When
+pd fell it took its charge from nbias, which collapsed and took every NMOS
+mirror with it for several microseconds. The sinks are now small (two
+W = 8 um, L = 4 um devices in series each), so the shared charge is a small
+part of the line's own.
+
+3.4 Reference fed from both bias lines
+--------------------------------------
+With pbias feeds and nbias sinks the ratio of the two lines entered vref
+with a weight of six. Every loop current now comes from nbias, with one
+PMOS mirror per feed, and the 8-unit drains sit on a clamped node so that
+barrier lowering does not move vref with the supply.
+
+4. Comparator
+=============
+
+4.1 Latch inputs at ss_cold
+---------------------------
+pfet_01v8 latch inputs did not resolve at ss_cold even with 50 mV at the
+input, because the preamplifier outputs near 0.7 V leave them no overdrive.
+The StrongARM input pair is pfet_01v8_lvt.
+
+4.2 Kickback and hold offset
+----------------------------
+Latch kickback raised the preamplifier outputs by 270 mV at ff_hot and moved
+the trip point by up to 5 mV, and the NOR hold loaded the latch outputs
+unequally. Clocked input switches now open before the tail fires, and two
+inverters separate each latch output from the hold.
+
+4.3 Preamplifier bandwidth
+--------------------------
+With eleven bleed units the preamplifier reached only 4.3 MHz at ss_hot. Ten
+units give a gain of about 9 and at least 5.8 MHz at every corner.
+
+4.4 Mirror turn-off at power-down
+---------------------------------
+The comparator mirrors decayed as 1/t after pd rose and still drew about
+50 nA 1.5 us later. The mirror gates are now pulled to their rails.
+
+4.5 Simulation of the latch
+---------------------------
+Trapezoidal integration rang on the clock edge and flipped the hold for one
+time point, and coarse Gear steps held the latch at its metastable point for
+90 ns. The offset bench bisects with one fire a step and a 0.05 ns step
+limit. The system benches register the decision half a cycle after the fire,
+so a short ring does not reach the controller.
+
+5. Input stage
+==============
+
+5.1 One-stage amplifier
+-----------------------
+The amplifier output must sit near 1.0 V, one common-gate Vgs above the
+virtual ground, which pushed the x-side input into triode, and the loop gain
+was -3 dB. A two-stage Miller amplifier with its first-stage output near
+0.6 V gives 47 to 51 dB over the corners.
+
+5.2 Right-half-plane zero
+-------------------------
+Without a nulling resistor the phase margin was -7 to 57 degrees. 2 pF with
+a 100 kOhm res_high_po in series gives 62 to 76 degrees.
+
+5.3 Model bins of the sink and tail devices
+-------------------------------------------
+A single nfet_01v8 of L = 8 um against the L = 4 um nbias diode carried 30%
+more than its ratio, and a pfet_01v8 of W = 2 um under the W = 4 um pbias
+diode carried 24% more. Both are now built from the diode's own W and L,
+two in series where half the current is wanted.
+
+5.4 Amplifier noise
+-------------------
+The first amplifier made 60 uV rms over 200 kHz, because its loads had more
+transconductance than its inputs. Inputs of 50/4 in weak inversion and
+stacked 3/20 loads bring it to 45 uV.
+
+6. Controller and co-simulation
+===============================
+
+6.1 Reset lost at time zero
+---------------------------
+d_cosim sets its inputs before Icarus's processes wait on them, so the first
+fall of en was lost and pd, rst and code bit 5 sat at 0 V until the first
+clock edge. Every output is now also gated by en, so it takes its reset
+value whenever en is low.
+
+6.2 Missing controller image
+----------------------------
+ngspice only warns when it cannot open the .vvp image. The benches check
+for the image and fail, and the co-simulation make target fails on any
+error or missing figure.
+
+7. Open problems
+================
+
+7.1 Noise
+---------
+cal gives 505 uV rms against the 200 uV limit at tt. Each loop device adds
+shot noise that reaches the input with a gain of about (Ik + IA) / IA,
+because the input diode carries the class-A bias Ik = 1.6 uA as well as IA.
+With Ik = 1.6 uA and IA = 1.1 uA the loop devices of the first integrator
+alone come to about 190 uV, and the IB sinks, DAC groups and second
+integrator add the rest. Meeting the row needs a lower noise gain (a class-AB
+input stage, or part of Ik taken out ahead of the integrator) or more current;
+both are left to a later change.
+
+7.2 Enabled power
+-----------------
+wake gives 117 uW against the 90 uW limit at tt. Of 62 uA, the DAC draws
+25 uA, of which 7 uA is steered to the dump, the integrators 26 uA and the
+input stages 8 uA. The pole per microampere of IX (note 1.3) sets most of it.
