@@ -34,12 +34,50 @@ The signal path runs left to right; the calibration loop sits below it.
 
 ## 2. Results
 
-The table below gives the figures of the last sign-off run at the typical
-corner (tt, 1.8 V, 27 C). Every figure comes from the schematic (xschem
-netlists with estimated wire loads) in ngspice; nothing is drawn or extracted
-yet. Figures at the other corners are in build/signoff/lact/ after a run.
+All figures below come from `signoff run signoff/lact.toml` on the schematic
+(xschem netlists with estimated wire loads, no layout), at the five corners
+of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C).
 
-RESULTS_TABLE
+| row | limit | tt | worst (corner) | status |
+|---|---|---|---|---|
+| cutoff after calibration | 184 to 216 kHz | 194.5 | 184.5 (ss_hot) | met |
+| enable to settled output | at most 60 us | 50.5 | 50.5 (ss_cold) | met |
+| DC gain after calibration | -1 to +1 dB | +0.08 | -0.57 (ss_cold) | met |
+| THD at 50 kHz, half-bias peak | at most -40 dBc | -47.9 | -45.6 (ff_hot) | met |
+| input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 487 | tt only | open |
+| enabled power | at most 90 uW | 118 | tt only | open |
+| power-down supply current | at most 50 nA | 6.9 | tt only | met |
+| comparator trip sigma/mean, 30 samples | at most 1.5% | 0.68% | tt only | met |
+| RGC loop gain at 1 kHz | at least 40 dB | 49.2 | 47.6 (ss_hot) | met |
+| RGC phase margin | at least 45 deg | 68.4 | 62.5 (ff_hot) | met |
+| controller bench failures, unknowns after reset | 0 | 0, 0 | RTL | met |
+| controller flow: violations, slack slow / fast | 0, at least 0 ns | 0, 0.35 / 0.18 | sky130hd | met |
+| model against transistors | at most 3% | | | not built |
+
+The cutoff before calibration (code 32) and after it is given below for
+each corner, from the cal bench of the same run.
+
+| corner | code 32, kHz | calibrated code | calibrated, kHz |
+|---|---|---|---|
+| tt | 192.7 | 33 | 194.5 |
+| ss_cold | 197.1 | 31 | 194.8 |
+| ss_hot | 159.8 | 50 | 184.5 |
+| ff_cold | 243.0 | 18 | 207.3 |
+| ff_hot | 194.7 | 33 | 196.6 |
+
+The response after calibration at every corner and the wake at tt are
+plotted below (doc/plots.py draws both from the run's waveforms).
+
+![response](doc/lact_response.png)
+
+![wake](doc/lact_wake.png)
+
+Open rows stand in signoff/pending with their figures. The project's own
+rows hold the cases of the second review: the replica current and vref
+during each ramp (1.39% at ff_hot against 0.5%, open), the output settled
+at ready (met) and the common-gate current at full scale with the common
+mode 20 mV off (0.19 uA at ff_hot against 0.1 uA, met).
 
 ## 3. Tools
 
@@ -54,7 +92,7 @@ Python packages, which `.ci/run` installs from requirements.txt.
 | xschem | leaf cell netlists |
 | OpenROAD-flow-scripts, Yosys | controller flow on sky130hd |
 | SKY130 PDK ($PDK_ROOT/sky130A) | device models and standard cells |
-| Python 3.11 with numpy and pytest | command benches, measurements, tests |
+| Python 3.11 with numpy, pytest and matplotlib | command benches, measurements, tests, plots |
 
 ## 4. Use
 
