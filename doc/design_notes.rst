@@ -27,11 +27,21 @@ cross sink MX.
 ----------------------------------------------------------
 The lvt unit's slope dVgs/dlnI rises by about 5% for each doubling of
 current between 0.3 and 2 uA, so the devices carrying Iin + IA and IX + Io
-see a different slope from the IA devices. The IB sink is trimmed to
-33/16 of the IB diode, which sets IB to 1.06 IA and brings the gain of one
-integrator to within 0.6 dB over the code range.
+see a different slope from the IA devices, and the gain of one integrator
+came out 0.6 to 0.9 dB high. The IA + IB sink is 34.4/16 of the IB diode,
+which sets IB to 1.15 IA; the gain after calibration is then -0.57 to
++0.20 dB over the corners.
 
-1.3 Pole per microampere lower than planned
+1.3 Follower headroom at the hot corners
+----------------------------------------
+With the drain level vdl set by a 0.25 uA stack and one follower unit, the
+followers MB and MD kept only 17 to 22 mV of Vds - Vdsat at ss_hot and
+ff_hot, and the DC gain fell to -3.1 dB there. The stack now runs at 1 uA
+and the follower is four units, which lifts vdl to about two loop Vgs, so
+the followers see the diodes' own Vds and keep at least 150 mV at every
+corner.
+
+1.4 Pole per microampere lower than planned
 -------------------------------------------
 The class-AB quiescent current Io (about 1.2 uA with Ik = 1.6 uA) is large
 beside IX, and the pole is set by the difference of two transconductances,
@@ -49,12 +59,38 @@ pfet_01v8 model bins, and code 63 gave 1.82 uA against 1.48 uA. Every group
 is now a number of 0.5 um fingers of the one unit, so all share the unit's
 bin. Code 0, 32 and 63 then give 0.505, 1.009 and 1.498 uA at IX0 = 1.0 uA.
 
-2.2 Replica copy from series stacks
------------------------------------
-The replica groups were first drawn as stacks of units in series. The stack
-does not divide by its length (a stack of four gave 0.29, not 0.25), so the
-replica groups are now single devices five units long, which gives a copy
-ratio of 0.15 that the calibration centring takes up.
+2.2 Replica copy ratio
+----------------------
+The replica groups were first drawn as stacks of units in series. A stack
+does not divide by its length (four in series gave 0.29, not 0.25), and its
+inner nodes, at a few nA, settled for microseconds after each code step, so
+the ramp current rose by 12% within a ramp. Single devices of L = 18.5 um
+then settled fast but sit in another model bin, and the copy ratio moved
+from 0.07 (ff_cold) to 0.20 (ss_cold): the calibrated cutoff spread from
+175 to 303 kHz against 161 to 245 kHz before calibration. Every DAC device
+is now made of 0.5/4 fingers of one bin, a main unit being two fingers and a
+replica unit one, so the ratio is 0.493 to 0.499 at every corner. The
+replica capacitor grew to six units (7.5 pF) to keep k C / Crep near the
+0.65 that the integrators' effective slope asks for.
+
+2.3 Centring at typical
+-----------------------
+With the exact ratio the cutoff came out 4% low at every corner, and 182 kHz
+at ss_hot. The replica's fixed group is 29.5 units against the main outputs'
+32, which raises the calibrated IX by about 3% and centres tt at 194.5 kHz,
+with 184.5 to 207.3 kHz over the corners.
+
+2.4 DAC line boost
+------------------
+The first boost pulled extra current through the DAC's own line diodes, so
+the lines sat well off their final value when the boost ended and the first
+ramp saw the replica current drift by 1.4%. A diode four times wider now
+joins each line with four times the current for the boost, which keeps the
+line voltage, and the drift fell to 0.9% at tt. The residue comes from nbias,
+which sits 6 mV high during the boost and pulls the DAC line 6 mV off; the
+line then settles with a time constant near 1.5 us into the first ramp. The
+project's ramp_start row (0.5%) is still missed; repeating the boost sinks
+instead of widening them made it worse (0.83 to 1.46%) and was not kept.
 
 3. Bias and start-up
 ====================
@@ -72,8 +108,8 @@ At 0.25 uA a branch the reference took 15 to 20 us to settle after wake,
 because each 8-unit gate is about 2 pF and its feed mirrors were long
 pfet_01v8 devices slewing from vdd. In the whole-circuit run vref was still
 at 47 mV during the MSB ramp, so the MSB was always cleared and the search
-ended at code 31. The branches now run at 1 uA with shorter feed mirrors,
-and vref settles within 8 to 10 us of pd falling, before the first decision.
+ended at code 31. The branches now run at 1 uA, and vref settles within 8
+to 10 us of pd falling, before the first decision.
 The reference is powered down after ready, so the extra current does not
 count in the enabled power.
 
@@ -188,4 +224,4 @@ both are left to a later change.
 -----------------
 wake gives 117 uW against the 90 uW limit at tt. Of 62 uA, the DAC draws
 25 uA, of which 7 uA is steered to the dump, the integrators 26 uA and the
-input stages 8 uA. The pole per microampere of IX (note 1.3) sets most of it.
+input stages 8 uA. The pole per microampere of IX (note 1.4) sets most of it.

@@ -22,18 +22,7 @@ module lact_ctrl_reset_tb;
     logic       fire;
     logic       pd;
 
-    lact_ctrl dut (
-        .clk   (clk),
-        .en    (en),
-        .cmp   (cmp),
-        .code  (code),
-        .ready (ready),
-        .boost (boost),
-        .rst   (rst),
-        .run   (run),
-        .fire  (fire),
-        .pd    (pd)
-    );
+    lact_ctrl dut (.*);
 
     always #500 if (clock_on) clk = ~clk;
 

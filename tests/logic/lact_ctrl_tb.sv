@@ -31,18 +31,7 @@ module lact_ctrl_tb;
     logic       fire;
     logic       pd;
 
-    lact_ctrl dut (
-        .clk   (clk),
-        .en    (en),
-        .cmp   (cmp),
-        .code  (code),
-        .ready (ready),
-        .boost (boost),
-        .rst   (rst),
-        .run   (run),
-        .fire  (fire),
-        .pd    (pd)
-    );
+    lact_ctrl dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
