@@ -247,14 +247,14 @@ C {lab_pin.sym} 1520 1230 0 0 {name=l138 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 1200 0 0 {name=l139 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1520 1200 0 0 {name=l140 sig_type=std_logic lab=vss}
 T {IB diode} 1440 1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MSBP L=8 W=34.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MSBP L=8 W=33.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1370 0 0 {name=l141 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 1430 0 0 {name=l142 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1400 0 0 {name=l143 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 1400 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {IA + IB sink: 34.4/16 sets IB = 1.15 IA, trimming the gain for the slope rise with current} -60 1445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=MSBN L=8 W=34.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {IA + IB sink: 33.9/16 sets IB = 1.12 IA, trimming the gain for the slope rise with current} -60 1445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=MSBN L=8 W=33.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 1370 0 0 {name=l145 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 320 1430 0 0 {name=l146 sig_type=std_logic lab=vss}

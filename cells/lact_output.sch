@@ -27,11 +27,11 @@ C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {1:1 sink at the output} 240 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=ROp W=0.69 L=211.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=ROp W=1.41 L=433 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {100 kOhm back to vcm, matched to the input resistor} 540 45 0 0 0.15 0.15 {}
+T {100 kOhm back to vcm, the input resistor's own W and L} 540 45 0 0 0.15 0.15 {}
 C {capa.sym} 900 0 0 0 {name=Cw_sinkp m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 900 -30 0 0 {name=l12 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 900 30 0 0 {name=l13 sig_type=std_logic lab=vss}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l18 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1520 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l20 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1520 0 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=ROn W=0.69 L=211.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=ROn W=1.41 L=433 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 0 {name=l22 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 230 0 0 {name=l23 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -20 200 0 0 {name=l24 sig_type=std_logic lab=vss}

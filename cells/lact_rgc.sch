@@ -164,3 +164,29 @@ C {lab_pin.sym} 750 1280 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {capa.sym} 900 1250 0 0 {name=Cw_comp m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 900 1220 0 0 {name=l85 sig_type=std_logic lab=comp}
 C {lab_pin.sym} 900 1280 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M17 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 -30 0 0 {name=l901 lab=out}
+C {lab_pin.sym} 1480 0 0 0 {name=l902 lab=nbias}
+C {lab_pin.sym} 1520 30 0 0 {name=l903 lab=ks1}
+C {lab_pin.sym} 1520 0 0 0 {name=l904 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M18 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 170 0 0 {name=l905 lab=ks1}
+C {lab_pin.sym} 1480 200 0 0 {name=l906 lab=nbias}
+C {lab_pin.sym} 1520 230 0 0 {name=l907 lab=vss}
+C {lab_pin.sym} 1520 200 0 0 {name=l908 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M19 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 -30 0 0 {name=l909 lab=out}
+C {lab_pin.sym} 1780 0 0 0 {name=l910 lab=nbias}
+C {lab_pin.sym} 1820 30 0 0 {name=l911 lab=ks2}
+C {lab_pin.sym} 1820 0 0 0 {name=l912 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M20 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 170 0 0 {name=l913 lab=ks2}
+C {lab_pin.sym} 1780 200 0 0 {name=l914 lab=nbias}
+C {lab_pin.sym} 1820 230 0 0 {name=l915 lab=vss}
+C {lab_pin.sym} 1820 200 0 0 {name=l916 lab=vss}
+T {1 uA taken from out: two branches of two W=4 L=4 in series, the nbias diode's own size.} 1400 -120 0 0 0.2 0.2 {}
+T {Only the difference of the two sides is filtered, so this lowers the integrator's input bias and its noise gain (Ik + IA - Isub)/IA.} 1400 -95 0 0 0.2 0.2 {}

@@ -211,17 +211,19 @@ error or missing figure.
 
 7.1 Noise
 ---------
-cal gives 505 uV rms against the 200 uV limit at tt. Each loop device adds
-shot noise that reaches the input with a gain of about (Ik + IA) / IA,
-because the input diode carries the class-A bias Ik = 1.6 uA as well as IA.
-With Ik = 1.6 uA and IA = 1.1 uA the loop devices of the first integrator
-alone come to about 190 uV, and the IB sinks, DAC groups and second
-integrator add the rest. Meeting the row needs a lower noise gain (a class-AB
-input stage, or part of Ik taken out ahead of the integrator) or more current;
-both are left to a later change.
+Each loop device adds shot noise that reaches the input with a gain of about
+(Iin + IA) / IA, because the input diode carries the class-A bias as well as
+IA. With Ik = 1.6 uA and IA = 1.2 uA the loop devices of the first
+integrator alone came to about 190 uV, and cal gave 487 uV rms at tt. In a
+first attempt each RGC now takes 1 uA (Isub) out of its output ahead of the
+integrator, which leaves 0.1 uA in the input diode at full scale with the
+common mode 20 mV off on the lowest resistor and code 18. The noise fell to
+416 uV at tt, with the IB trim moved to 1.12 IA to keep the gain centred.
+The row is still missed by a factor of two; it needs a class-AB input
+stage or more current.
 
 7.2 Enabled power
 -----------------
-wake gives 117 uW against the 90 uW limit at tt. Of 62 uA, the DAC draws
-25 uA, of which 7 uA is steered to the dump, the integrators 26 uA and the
-input stages 8 uA. The pole per microampere of IX (note 1.4) sets most of it.
+wake gives 114 uW against the 90 uW limit at tt. Of about 63 uA, the DAC
+draws 25 uA, of which 7 uA is steered to the dump, the integrators 26 uA
+and the input stages 10 uA. The pole per microampere of IX (note 1.4) sets most of it.

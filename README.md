@@ -41,12 +41,12 @@ of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| cutoff after calibration | 184 to 216 kHz | 194.5 | 184.5 (ss_hot) | met |
+| cutoff after calibration | 184 to 216 kHz | 194.4 | 184.5 (ss_hot) | met |
 | enable to settled output | at most 60 us | 50.5 | 50.5 (ss_cold) | met |
-| DC gain after calibration | -1 to +1 dB | +0.08 | -0.57 (ss_cold) | met |
-| THD at 50 kHz, half-bias peak | at most -40 dBc | -47.9 | -45.6 (ff_hot) | met |
-| input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 487 | tt only | open |
-| enabled power | at most 90 uW | 118 | tt only | open |
+| DC gain after calibration | -1 to +1 dB | -0.03 | -0.50 (ss_cold) | met |
+| THD at 50 kHz, half-bias peak | at most -40 dBc | -47.0 | -44.8 (ff_hot) | met |
+| input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 416 | tt only | open |
+| enabled power | at most 90 uW | 114 | tt only | open |
 | power-down supply current | at most 50 nA | 6.9 | tt only | met |
 | comparator trip sigma/mean, 30 samples | at most 1.5% | 0.68% | tt only | met |
 | RGC loop gain at 1 kHz | at least 40 dB | 49.2 | 47.6 (ss_hot) | met |
@@ -60,11 +60,11 @@ each corner, from the cal bench of the same run.
 
 | corner | code 32, kHz | calibrated code | calibrated, kHz |
 |---|---|---|---|
-| tt | 192.7 | 33 | 194.5 |
-| ss_cold | 197.1 | 31 | 194.8 |
-| ss_hot | 159.8 | 50 | 184.5 |
-| ff_cold | 243.0 | 18 | 207.3 |
-| ff_hot | 194.7 | 33 | 196.6 |
+| tt | 192.6 | 33 | 194.4 |
+| ss_cold | 196.4 | 31 | 194.1 |
+| ss_hot | 159.7 | 50 | 184.5 |
+| ff_cold | 242.0 | 18 | 206.0 |
+| ff_hot | 194.4 | 33 | 196.3 |
 
 The response after calibration at every corner and the wake at tt are
 plotted below (doc/plots.py draws both from the run's waveforms).
@@ -75,7 +75,7 @@ plotted below (doc/plots.py draws both from the run's waveforms).
 
 Open rows stand in signoff/pending with their figures. The project's own
 rows hold the cases of the second review: the replica current and vref
-during each ramp (1.39% at ff_hot against 0.5%, open), the output settled
+during each ramp (1.44% at ff_hot against 0.5%, open), the output settled
 at ready (met) and the common-gate current at full scale with the common
 mode 20 mV off (0.19 uA at ff_hot against 0.1 uA, met).
 
