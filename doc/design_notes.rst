@@ -86,9 +86,11 @@ The first boost pulled extra current through the DAC's own line diodes, so
 the lines sat well off their final value when the boost ended and the first
 ramp saw the replica current drift by 1.4%. A diode four times wider now
 joins each line with four times the current for the boost, which keeps the
-line voltage, and the drift fell to 0.9% at tt. The residue comes from nbias,
-which sits 6 mV high during the boost and pulls the DAC line 6 mV off; the
-line then settles with a time constant near 1.5 us into the first ramp. The
+line voltage, and the drift fell to 0.9% at tt. The residue comes from nbias.
+When pd falls, the reference joins its local bias gates to nbias, which dips
+by 90 mV and then overshoots, and is still 6 mV high when the boost ends
+(the same with both boosts disabled). The DAC line is 7 mV off at that
+moment and settles with a time constant near 1.5 us into the first ramp. The
 project's ramp_start row (0.5%) is still missed; repeating the boost sinks
 instead of widening them made it worse (0.83 to 1.46%) and was not kept.
 
