@@ -5,12 +5,20 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all build netlists cal test signoff clean
+.PHONY: all build deps netlists cal test signoff clean
 
 # Main job: wake, calibrate and filter at typical
 all: cal
 
-build: netlists rtl
+build: deps netlists rtl
+
+# Python packages that the benches, tests and plots import
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
