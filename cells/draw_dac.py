@@ -124,12 +124,13 @@ def draw():
     # voltage when the boost ends.
     sheet.mos("pfet_01v8", "MPRB", "vdp_boost", "vdp", "vdd", "vdd", FINGER_W * 256 * MAIN_FINGERS, UNIT_L,
               "4x the reference diode, same density", fingers=256 * MAIN_FINGERS)
-    sheet.mos("nfet_01v8", "MNRJ", "vdp", "boost", "vdp_boost", "vss", 2, 0.15, None)
-    sheet.mos("nfet_01v8", "MNRS", "vdp_boost", "boost", "vdp_sink", "vss", 2, 0.15, None)
+    sheet.mos("nfet_01v8", "MNRJ", "vdp", "boost", "vdp_boost", "vss", 2, 0.15,
+              "joins the boost diode to the line; 2 um keeps the drop at 4.8 uA under 1 mV")
+    sheet.mos("nfet_01v8", "MNRS", "vdp_boost", "boost", "vdp_sink", "vss", 2, 0.15, "opens the boost sink")
     sheet.mos("nfet_01v8", "MNRB", "vdp_sink", "nbias", "vss", "vss", 19.2, 4, "4.8 uA while boost is high")
     sheet.mos("pfet_01v8", "MPCB", "vdc_boost", "vdc", "vdd", "vdd", 4, 8, "4x the cascode diode")
-    sheet.mos("nfet_01v8", "MNCJ", "vdc", "boost", "vdc_boost", "vss", 2, 0.15, None)
-    sheet.mos("nfet_01v8", "MNCS", "vdc_boost", "boost", "vdc_sink", "vss", 2, 0.15, None)
+    sheet.mos("nfet_01v8", "MNCJ", "vdc", "boost", "vdc_boost", "vss", 2, 0.15, "as MNRJ for the cascode line")
+    sheet.mos("nfet_01v8", "MNCS", "vdc_boost", "boost", "vdc_sink", "vss", 2, 0.15, "as MNRS")
     sheet.mos("nfet_01v8", "MNCB", "vdc_sink", "nbias", "vss", "vss", 16, 4, "4 uA while boost is high")
     sheet.mos("nfet_01v8", "MND", "dump", "dump", "vss", "vss", 4, 1, "dump diode near the outputs' level")
     for net, value in (("vdp", "50f"), ("vdc", "50f"), ("dump", "30f")):

@@ -81,18 +81,21 @@ C {lab_pin.sym} 920 170 0 0 {name=l36 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 230 0 0 {name=l37 sig_type=std_logic lab=pboost}
 C {lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 920 200 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {joins the boost diode to the line; 2 um keeps its drop at 4 uA under 1 mV} 840 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNBS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 170 0 0 {name=l40 sig_type=std_logic lab=pboost}
 C {lab_pin.sym} 1220 230 0 0 {name=l41 sig_type=std_logic lab=psink}
 C {lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1220 200 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {opens the boost sink, same size as MNBJ} 1140 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MNBK L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 170 0 0 {name=l44 sig_type=std_logic lab=psink}
 C {lab_pin.sym} 1520 230 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1520 200 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {4 uA, four times MNP, for the 4x boost diode} 1440 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=enb}
@@ -106,6 +109,7 @@ C {lab_pin.sym} 320 370 0 0 {name=l52 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 320 430 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l54 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 400 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {minimum, drives two switch gates} 240 445 0 0 0.15 0.15 {}
 C {capa.sym} 600 400 0 0 {name=Cw_nbias m=1 value=100f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 600 370 0 0 {name=l56 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 600 430 0 0 {name=l57 sig_type=std_logic lab=vss}

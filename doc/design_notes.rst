@@ -7,8 +7,11 @@ LACT design notes
 =========================
 
 Each entry is a failure seen in simulation while the first cut was built,
-with its cause and the fix now in the sources. Figures are from the
-schematic at tt unless a corner is named.
+with its cause and the fix now in the sources. Every figure is from the
+schematic, at tt unless a corner is named. Figures of the present design
+come from `signoff run signoff/lact.toml`; figures of superseded versions
+were read from block and whole-circuit decks run while designing, which are
+not kept in the project.
 
 1. Translinear loop
 ===================
