@@ -6,8 +6,8 @@ import sys
 
 from simulate import (ROOT, RESISTOR, SOURCE, BenchError, bits, includes, ix_of, measured, run,
                       setting)
-from lact_meas import (MeasurementError, cutoff_hz, dc_gain_db, integrated_noise_rms, read_complex,
-                       read_real, thd_dbc)
+from lact_meas import (MeasurementError, cutoff_hz, dc_gain_db, integrated_noise_rms, ramp_codes,
+                       ramp_error_pct, ramp_intervals, read_complex, read_real, thd_dbc)
 
 WAKE_AT = 2e-6
 CALIBRATION_END = 56e-6
@@ -82,9 +82,15 @@ CORE = ("xcore vdd vss inp inn outp outn vcm iref en c0 c1 c2 c3 c4 c5 rsti runi
 # Steps
 # ----------------------------------------------------------------------------
 
-def calibrate(work, vdd):
-    deck = f"""* LACT wake and calibration
-{includes(core_only=False)}
+# Replica copy into the ramp, and the nets that frame each ramp
+REPLICA = "xrep.xm1.msky130_fd_pr__pfet_01v8"
+RAMP_NETS = ("run", "fire", "vref")
+
+
+def calibration_deck(work, vdd):
+    top = "xdut.xcore"
+    return f"""* LACT wake and calibration
+{includes(work, core_only=False)}
 {supplies(vdd)}{inputs("dc 0")}
 vclk  clkx 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk  clkx clk 50
@@ -101,7 +107,8 @@ c0    code0 0 10f
 .tran 20n {CALIBRATION_END}
 .control
 set num_threads=1
-save ready code5 code4 code3 code2 code1 code0
+set wr_singlescale
+save ready code5 code4 code3 code2 code1 code0 {" ".join(f"{top}.{net}" for net in RAMP_NETS)} {" ".join(f"xdut.c{index}" for index in range(6))} @m.{top}.{REPLICA}[id]
 run
 meas tran t_ready when v(ready)={vdd / 2} rise=1
 meas tran bit5 find v(code5) at={CALIBRATION_END - 1e-7}
@@ -110,10 +117,16 @@ meas tran bit3 find v(code3) at={CALIBRATION_END - 1e-7}
 meas tran bit2 find v(code2) at={CALIBRATION_END - 1e-7}
 meas tran bit1 find v(code1) at={CALIBRATION_END - 1e-7}
 meas tran bit0 find v(code0) at={CALIBRATION_END - 1e-7}
+let copy = abs(@m.{top}.{REPLICA}[id])
+wrdata ramps.txt copy {" ".join(f"{top}.{net}" for net in RAMP_NETS)}
+wrdata bits.txt {" ".join(f"xdut.c{index}" for index in range(6))}
 .endc
 .end
 """
-    log = run(work, "calibrate", deck)
+
+
+def calibrate(work, vdd):
+    log = run(work, "calibrate", calibration_deck(work, vdd))
     measured(log, "t_ready")
     code = 0
     for index in range(6):
@@ -124,9 +137,44 @@ meas tran bit0 find v(code0) at={CALIBRATION_END - 1e-7}
     return code
 
 
+def settled_ramp_bias(work, vdd, codes):
+    """Replica current and vref at each trial code from static operating points,
+    with the reference on and the replica running into its closed reset switch."""
+    sources = [f"vc{index} c{index} 0 {vdd * bit}" for index, bit in enumerate(bits(codes[0]))]
+    sources += [f"vrst rsti 0 {vdd}", f"vrun runi 0 {vdd}", "vfire firei 0 0", "vboost boosti 0 0",
+                "vpd pdi 0 0", f"ven en 0 {vdd}"]
+    steps = []
+    for step, code in enumerate(codes):
+        steps += [f"alter vc{index} dc = {vdd * bit}" for index, bit in enumerate(bits(code))]
+        steps += ["op", f"let copy_{step} = abs(@m.xcore.{REPLICA}[id])",
+                  f"let vref_{step} = v(xcore.vref)", f"print copy_{step} vref_{step}"]
+    deck = f"""* LACT replica current and vref settled at the trial codes
+{includes(work, core_only=True)}
+{supplies(vdd)}{inputs("dc 0")}{chr(10).join(sources)}
+{CORE}
+.control
+set num_threads=1
+{chr(10).join(steps)}
+.endc
+.end
+"""
+    log = run(work, "settled", deck)
+    copies = [measured(log, f"copy_{step}") for step in range(len(codes))]
+    vrefs = [measured(log, f"vref_{step}") for step in range(len(codes))]
+    return copies, vrefs
+
+
+def ramp_error(work, vdd):
+    time, (copy, run_level, fire, vref) = read_real(f"{work}/ramps.txt", count=4, single_scale=True)
+    bit_time, levels = read_real(f"{work}/bits.txt", count=6, single_scale=True)
+    codes = ramp_codes(bit_time, levels, ramp_intervals(time, run_level, vdd), vdd)
+    copies, vrefs = settled_ramp_bias(work, vdd, codes)
+    return ramp_error_pct(time, copy, run_level, fire, vref, vdd, copies, vrefs)
+
+
 def response(work, vdd, code, name):
     deck = f"""* LACT core response at code {code}
-{includes(core_only=True)}
+{includes(work, core_only=True)}
 {supplies(vdd)}{inputs("dc 0 ac 1")}{static_logic(vdd, code)}{CORE}
 .control
 set num_threads=1
@@ -148,7 +196,7 @@ wrdata {name}.txt h
 def noise(work, vdd, code):
     # KLU breaks .noise, so this run uses the sparse solver.
     deck = f"""* LACT core input-referred noise at code {code}
-{includes(core_only=True)}
+{includes(work, core_only=True)}
 {supplies(vdd)}{inputs("dc 0 ac 1")}{static_logic(vdd, code)}{CORE}
 .options sparse
 .control
@@ -171,7 +219,7 @@ def distortion(work, vdd, code):
     periods = 8
     stop = periods / THD_FREQUENCY
     deck = f"""* LACT core THD at 50 kHz, code {code}
-{includes(core_only=True)}
+{includes(work, core_only=True)}
 {supplies(vdd)}{inputs(f"SIN(0 {amplitude:.6g} {THD_FREQUENCY:g})")}{static_logic(vdd, code)}{CORE}
 .control
 set num_threads=1
@@ -195,6 +243,7 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
 
     code = calibrate(work, vdd)
+    ramp_err_pct = ramp_error(work, vdd)
     freq, h, margins = response(work, vdd, code, "ac")
     freq_pre, h_pre, _ = response(work, vdd, PRECAL_CODE, "ac_precal")
 
@@ -205,6 +254,7 @@ def main():
         "fc_precal_khz": cutoff_hz(freq_pre, h_pre) / 1e3,
         "vn_uv": noise(work, vdd, code) * 1e6,
         "thd_dbc": distortion(work, vdd, code),
+        "ramp_err_pct": ramp_err_pct,
     }
     figures.update({f"sat_{label}_mv": value for label, value in margins.items()})
     figures["sat_min_mv"] = min(margins.values())

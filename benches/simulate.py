@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 IX0 = 1.2e-6
 RESISTOR = 100e3
 SOURCE = 1e3
+IMAGE = "lact_ctrl.vvp"
 
 
 class BenchError(RuntimeError):
@@ -35,17 +36,27 @@ def bits(code):
     return [(code >> index) & 1 for index in range(6)]
 
 
-def includes(core_only):
-    """Model, cell and level includes for a deck written by a bench."""
-    lines = [".include %s" % setting("SIGNOFF_HEADER"),
-             ".include %s" % setting("SIGNOFF_NETLIST"),
-             ".include %s" % (ROOT / "spice" / "lact_core.spice")]
+def includes(work, core_only):
+    """Model, cell and level includes for a deck written by a bench in work."""
+    # Every path is relative to the run folder, and the controller image is
+    # linked into it, because ngspice lowercases the .model line that names
+    # the image and a checkout path with capitals is then not found.
+    def relative(path):
+        return os.path.relpath(Path(path).resolve(), Path(work).resolve())
+
+    lines = [".include %s" % relative(setting("SIGNOFF_HEADER")),
+             ".include %s" % relative(setting("SIGNOFF_NETLIST")),
+             ".include %s" % relative(ROOT / "spice" / "lact_core.spice")]
     if not core_only:
         image = ROOT / "build" / "rtl" / "lact_ctrl.vvp"
         if not image.is_file():
             raise BenchError(f"{image} is missing; run make rtl")
-        lines += [".include %s" % (ROOT / "spice" / "lact.spice"),
-                  '.model lact_ctrl d_cosim simulation="ivlng" sim_args=["%s"] delay=1n' % image]
+        link = Path(work) / IMAGE
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(image)
+        lines += [".include %s" % relative(ROOT / "spice" / "lact.spice"),
+                  '.model lact_ctrl d_cosim simulation="ivlng" sim_args=["%s"] delay=1n' % IMAGE]
     return "\n".join(lines)
 
 

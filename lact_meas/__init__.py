@@ -7,6 +7,7 @@ from .response import (cutoff_hz, dc_gain_db, gain_db_at, phase_margin_deg,
                        integrated_noise_rms)
 from .waveform import thd_dbc, settling_time
 from .compare import worst, worst_entry, fc_err_pct
+from .ramp import ramp_codes, ramp_error_pct, ramp_intervals
 
 __all__ = [
     "MeasurementError",
@@ -15,4 +16,5 @@ __all__ = [
     "integrated_noise_rms",
     "thd_dbc", "settling_time",
     "worst", "worst_entry", "fc_err_pct",
+    "ramp_codes", "ramp_error_pct", "ramp_intervals",
 ]

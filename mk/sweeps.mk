@@ -1,0 +1,14 @@
+# ----------------------------------------------------------------------------
+# sweeps.mk   crossings beyond the sign-off corners, outside CI
+# ----------------------------------------------------------------------------
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
+
+.PHONY: crossings
+
+# Mismatch rows are left out except for the comparator's, which runs five
+# samples a crossing. The tables land in build/crossings*/spec/table.md.
+crossings: build
+	-signoff sim sweeps/crossings.toml rgc wake cal --corner $(CROSSINGS) --samples 0 -j 4 \
+	  --out build/crossings
+	-signoff sim sweeps/crossings.toml offset --corner $(CROSSINGS) --samples 5 -j 4 \
+	  --out build/crossings_offset
