@@ -390,46 +390,10 @@ C {lab_pin.sym} 1040 2030 2 0 {name=l285 lab=fd}
 C {lab_pin.sym} 1000 2000 0 0 {name=l286 lab=pdb}
 C {lab_pin.sym} 1040 1970 2 0 {name=l287 lab=vdd}
 C {lab_pin.sym} 1040 2000 2 0 {name=l288 lab=vdd}
-T {Cw_ capacitors are wiring estimates for the schematic, removed once the cell is drawn} 0 2240 0 0 0.22 0.22 {}
-C {capa.sym} 0 2300 0 0 {name=Cw_g1 m=1 value=3f}
-C {lab_pin.sym} 0 2270 0 0 {name=l289 lab=g1}
-C {lab_pin.sym} 0 2330 0 0 {name=l290 lab=vss}
-C {capa.sym} 120 2300 0 0 {name=Cw_g2 m=1 value=5f}
-C {lab_pin.sym} 120 2270 0 0 {name=l291 lab=g2}
-C {lab_pin.sym} 120 2330 0 0 {name=l292 lab=vss}
-C {capa.sym} 240 2300 0 0 {name=Cw_g3 m=1 value=5f}
-C {lab_pin.sym} 240 2270 0 0 {name=l293 lab=g3}
-C {lab_pin.sym} 240 2330 0 0 {name=l294 lab=vss}
-C {capa.sym} 360 2300 0 0 {name=Cw_g4 m=1 value=5f}
-C {lab_pin.sym} 360 2270 0 0 {name=l295 lab=g4}
-C {lab_pin.sym} 360 2330 0 0 {name=l296 lab=vss}
-C {capa.sym} 480 2300 0 0 {name=Cw_t1 m=1 value=8f}
-C {lab_pin.sym} 480 2270 0 0 {name=l297 lab=t1}
-C {lab_pin.sym} 480 2330 0 0 {name=l298 lab=vss}
-C {capa.sym} 600 2300 0 0 {name=Cw_t2 m=1 value=8f}
-C {lab_pin.sym} 600 2270 0 0 {name=l299 lab=t2}
-C {lab_pin.sym} 600 2330 0 0 {name=l300 lab=vss}
-C {capa.sym} 720 2300 0 0 {name=Cw_t3 m=1 value=8f}
-C {lab_pin.sym} 720 2270 0 0 {name=l301 lab=t3}
-C {lab_pin.sym} 720 2330 0 0 {name=l302 lab=vss}
-C {capa.sym} 840 2300 0 0 {name=Cw_x m=1 value=10f}
-C {lab_pin.sym} 840 2270 0 0 {name=l303 lab=x}
-C {lab_pin.sym} 840 2330 0 0 {name=l304 lab=vss}
-C {capa.sym} 960 2300 0 0 {name=Cw_fa m=1 value=3f}
-C {lab_pin.sym} 960 2270 0 0 {name=l305 lab=fa}
-C {lab_pin.sym} 960 2330 0 0 {name=l306 lab=vss}
-C {capa.sym} 1080 2300 0 0 {name=Cw_fc m=1 value=3f}
-C {lab_pin.sym} 1080 2270 0 0 {name=l307 lab=fc}
-C {lab_pin.sym} 1080 2330 0 0 {name=l308 lab=vss}
-C {capa.sym} 1200 2300 0 0 {name=Cw_fd m=1 value=3f}
-C {lab_pin.sym} 1200 2270 0 0 {name=l309 lab=fd}
-C {lab_pin.sym} 1200 2330 0 0 {name=l310 lab=vss}
-C {capa.sym} 1320 2300 0 0 {name=Cw_nb m=1 value=20f}
-C {lab_pin.sym} 1320 2270 0 0 {name=l311 lab=nb}
-C {lab_pin.sym} 1320 2330 0 0 {name=l312 lab=vss}
-C {capa.sym} 1440 2300 0 0 {name=Cw_pb m=1 value=5f}
-C {lab_pin.sym} 1440 2270 0 0 {name=l313 lab=pb}
-C {lab_pin.sym} 1440 2330 0 0 {name=l314 lab=vss}
-C {capa.sym} 1560 2300 0 0 {name=Cw_pdb m=1 value=3f}
-C {lab_pin.sym} 1560 2270 0 0 {name=l315 lab=pdb}
-C {lab_pin.sym} 1560 2330 0 0 {name=l316 lab=vss}
+T {vref is held at vss in power-down, so a second wake starts from the same level.} 1200 1890 0 0 0.22 0.22 {}
+T {W=0.42 L=0.5: the narrowest switch, long enough that its off leakage cannot move vref.} 1200 1915 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=M73 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 1970 2 0 {name=l289 lab=vref}
+C {lab_pin.sym} 1180 2000 0 0 {name=l290 lab=pd}
+C {lab_pin.sym} 1220 2030 2 0 {name=l291 lab=vss}
+C {lab_pin.sym} 1220 2000 2 0 {name=l292 lab=vss}
