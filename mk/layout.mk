@@ -5,11 +5,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout pictures
 
-layout: build/layout/lact_caps.gds
+layout: build/layout/lact_caps.gds build/layout/lact_reference.gds
 
-build/layout/lact_caps.gds: layout/lact_core.tcl
+build/layout/lact_caps.gds build/layout/lact_reference.gds &: layout/lact_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lact_core.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
-	@! grep -E 'DRC errors found: [1-9]' build/layout/magic.log
+	@! grep -E 'DRC errors found: [1-9]|Error parsing' build/layout/magic.log
 	@test -s $@
