@@ -252,8 +252,10 @@ foreach p $placed {
         if {![info exists chan($k)] || [lsearch -exact $chan($k) $net] < 0} { lappend chan($k) $net }
     }
 }
-# the deep n-well rings tie to vdd below the lvt rows
+# the deep n-well rings and moats tie to vdd below the lvt rows
 lappend chan(2,d) vdd
+lappend chan(3,d) vdd
+lappend chan(5,u) vdd
 
 # row and channel heights
 set rowhalf {}
@@ -317,6 +319,16 @@ foreach p $placed {
     stub $b $row d $x [expr {$y - $ry}]
 }
 
+proc ntap {x y k side} {
+    rect nsd [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+    rect nsc [expr {$x - 0.3}] [expr {$y - 0.085}] [expr {$x + 0.3}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.45}] [expr {$y - 0.085}] [expr {$x - 0.3}] [expr {$y + 0.085}]
+    rect li [expr {$x + 0.3}] [expr {$y - 0.085}] [expr {$x + 0.45}] [expr {$y + 0.085}]
+    rect viali [expr {$x - 0.2}] [expr {$y - 0.085}] [expr {$x + 0.2}] [expr {$y + 0.085}]
+    via1pad $x $y
+    stub vdd $k $side $x $y
+}
+
 # isolated p-wells: deep n-well with its n-well ring tied to vdd, and an
 # n-well moat that parts the centre device's well from the outer eight
 set y0 [expr {$rowy(2) - 21.05 - 0.3 - 1.03}]
@@ -340,16 +352,14 @@ foreach cx $wellx {
     rect nwell [expr {$mx0 - 1.0}] $my0 $mx0 $my1
     rect nwell $mx1 $my0 [expr {$mx1 + 1.0}] $my1
 
-    # vdd tap in the bottom side of the ring
-    set tx [expr {$cx + 1.8}]
-    set ty [expr {$y0 + 0.315}]
-    rect nsd [expr {$tx - 0.5}] [expr {$ty - 0.2}] [expr {$tx + 0.5}] [expr {$ty + 0.2}]
-    rect nsc [expr {$tx - 0.3}] [expr {$ty - 0.085}] [expr {$tx + 0.3}] [expr {$ty + 0.085}]
-    rect li [expr {$tx - 0.45}] [expr {$ty - 0.085}] [expr {$tx - 0.3}] [expr {$ty + 0.085}]
-    rect li [expr {$tx + 0.3}] [expr {$ty - 0.085}] [expr {$tx + 0.45}] [expr {$ty + 0.085}]
-    rect viali [expr {$tx - 0.2}] [expr {$ty - 0.085}] [expr {$tx + 0.2}] [expr {$ty + 0.085}]
-    via1pad $tx $ty
-    stub vdd 2 d $tx $ty
+    # vdd taps all round the ring, and in the moat
+    ntap [expr {$cx + 1.8}] [expr {$y0 + 0.315}] 2 d
+    ntap [expr {$cx + 1.8}] [expr {$y1 - 0.315}] 5 u
+    foreach row {2 3 4} {
+        ntap [expr {$x0 + 0.315}] $rowy($row) 5 u
+        ntap [expr {$x1 - 0.315}] $rowy($row) 5 u
+    }
+    ntap [expr {$cx - 1.8}] [expr {$my0 - 0.5}] 3 d
 }
 
 # tracks out to the buses

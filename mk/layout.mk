@@ -13,3 +13,6 @@ build/layout/lact_caps.gds build/layout/lact_reference.gds &: layout/lact_core.t
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@! grep -E 'DRC errors found: [1-9]|Error parsing' build/layout/magic.log
 	@test -s $@
+
+pictures: layout
+	$(PYTHON_EXE) layout/render.py lact_caps lact_reference
