@@ -310,7 +310,6 @@ foreach p $placed {
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     getcell $cell child 0 0
 
-
     set rx [expr {[ringx $l] + 0.55}]
     set ry [expr {[ringy $w $model] + 0.55}]
     stub $d [expr {$row + 1}] u [expr {$x - $rx}] $y
