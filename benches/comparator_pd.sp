@@ -36,7 +36,7 @@ Iin   vddc  iin  0
 Xref  vddc 0 nbias pbias pd vref                         lact_reference
 Xpre  vddc 0 ramp vref outp outn nbias pbias pd          lact_preamp
 Xlat  vddc 0 outp outn clk clr q qb                      lact_latch
-Xrep  vddc 0 iin ramp rst run runb                       lact_replica
+Xrep  vddc 0 iin ramp rst run runb pd                    lact_replica
 Xc1   ramp  0  sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1
 Xc2   ramp  0  sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1
 

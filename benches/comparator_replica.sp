@@ -18,7 +18,7 @@ Vrunb runb  0     PWL(0 {vdd} 1u {vdd} 1.005u 0 5u 0 5.005u {vdd})
 Iin   vdd   iin   0.155u
 
 * ---------------------------------------------------------------- circuit
-Xrep  vdd 0 iin ramp rst run runb                        lact_replica
+Xrep  vdd 0 iin ramp rst run runb 0                      lact_replica
 Xc1   ramp  0  sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1
 Xc2   ramp  0  sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1
 

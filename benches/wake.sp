@@ -1,9 +1,10 @@
-LACT wake from power-down with half full scale at the input
+LACT wake, sleep after calibration and second wake, half full scale at the input
 * ----------------------------------------------------------------------------
-* wake.sp   power-down current, wake, calibration, settling, power
+* wake.sp   power-down current, wake, settling, power, second wake
 * ----------------------------------------------------------------------------
-* en rises at 10 us; ready is due about 50.5 us later. The post script
-* takes every figure from the saved waveforms.
+* en rises at 10 us, falls at 72 us after the first calibration and rises
+* again at 104 us with the input still applied. The post script takes every
+* figure from the saved waveforms.
 
 .include spice/lact_core.spice
 .include spice/lact.spice
@@ -36,7 +37,7 @@ rsp   sp inp 1k
 rsn   sn inn 1k
 vclk  clkx 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk  clkx clk 50
-venx  enx 0 PWL(0 0 10u 0 10.005u {vdd})
+venx  enx 0 PWL(0 0 10u 0 10.005u {vdd} 72u {vdd} 72.005u 0 104u 0 104.005u {vdd})
 renx  enx en 50
 
 xdut  vdd vss inp inn outp outn vcm iref clk en ready code5 code4 code3 code2 code1 code0 lact
@@ -46,13 +47,11 @@ xdut  vdd vss inp inn outp outn vcm iref clk en ready code5 code4 code3 code2 co
 * ----------------------------------------------------------------------------
 .control
 set wr_singlescale
-save vdd#branch outp outn ready code5 code4 code3 code2 code1 code0 xdut.xcore.run xdut.xcore.vref @m.xdut.xcore.xrep.xm1.msky130_fd_pr__pfet_01v8[id]
-tran 10n 74u
+save vdd#branch outp outn ready en code5 code4 code3 code2 code1 code0
+tran 10n 158u
 let diff = v(outp) - v(outn)
 let supply = -i(vdd)
-wrdata wake_out.txt diff ready supply
+wrdata wake_out.txt diff ready supply en
 wrdata wake_code.txt code5 code4 code3 code2 code1 code0
-let copy = abs(@m.xdut.xcore.xrep.xm1.msky130_fd_pr__pfet_01v8[id])
-wrdata wake_ramp.txt copy xdut.xcore.run xdut.xcore.vref
 .endc
 .end

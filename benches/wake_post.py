@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# wake_post.py   settling and ramp start error from the wake run
+# wake_post.py   power-down, settling, power and code from the wake run
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -11,11 +11,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lact_meas import MeasurementError, read_real, settling_time, worst  # noqa: E402
 
-WAKE_AT = 10e-6
-FINAL_WINDOW = 2e-6
-POWER_DOWN_WINDOW = (5e-6, 9.5e-6)
-ENABLED_WINDOW = (66e-6, 73e-6)
+COLD_WINDOW    = (-5e-6, -0.5e-6)   # before the first wake
+SLEEP_WINDOW   = (20e-6, 30e-6)     # after en falls
+ENABLED_WINDOW = (1.5e-6, 10.5e-6)  # after the first ready
+FINAL_WINDOW   = 2e-6
+CODE_LEAD      = 0.5e-6             # code read this long before en falls
+WEIGHTS        = (32, 16, 8, 4, 2, 1)
 
+
+# ----------------------------------------------------------------------------
+# Waveform helpers
+# ----------------------------------------------------------------------------
 
 def mean_over(time, signal, window):
     inside = (time >= window[0]) & (time <= window[1])
@@ -24,49 +30,55 @@ def mean_over(time, signal, window):
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def ready_time(time, ready, vdd):
-    high = np.nonzero(ready > vdd / 2)[0]
-    if high.size == 0:
-        raise MeasurementError("ready never rose")
-    return float(time[high[0]])
+def ready_time(time, ready, vdd, after=None):
+    high = ready > vdd / 2
+    if after is not None:
+        high &= time >= after
+    rising = np.nonzero(high)[0]
+    if rising.size == 0:
+        raise MeasurementError("ready never rose" if after is None else f"ready never rose after {after:g} s")
+    return float(time[rising[0]])
 
 
-def run_intervals(time, run, vdd):
-    level = run > vdd / 2
-    edges = np.diff(level.astype(int))
-    starts = time[1:][edges == 1]
-    stops = time[1:][edges == -1]
-    if starts.size != 6 or stops.size != 6:
-        raise MeasurementError(f"{starts.size} ramps started and {stops.size} ended, six expected")
-    return list(zip(starts, stops))
+def enable_edges(time, en, vdd):
+    """Times of the first rise, the fall and the second rise of en."""
+    level = (np.asarray(en) > vdd / 2).astype(int)
+    steps = np.diff(level)
+    rises = time[1:][steps == 1]
+    falls = time[1:][steps == -1]
+    if level[0] != 0 or rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
+        raise MeasurementError(f"en must start low, then rise, fall and rise again; saw {rises.size} rises "
+                               f"and {falls.size} falls")
+    return float(rises[0]), float(falls[0]), float(rises[1])
 
 
-def mean_current(time, copy, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise MeasurementError(f"too few points on the ramp between {start:g} and {stop:g} s")
-    return float(np.trapezoid(copy[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+def code_at(time, levels, vdd, moment):
+    """Code on the six pins (code5 first) at one moment."""
+    if len(levels) != 6:
+        raise MeasurementError(f"{len(levels)} code pins, six expected")
+    if not time[0] <= moment <= time[-1]:
+        raise MeasurementError(f"{moment:g} s lies outside the record")
+    code = 0
+    for weight, level in zip(WEIGHTS, levels):
+        fraction = float(np.interp(moment, time, level)) / vdd
+        if not np.isfinite(fraction) or 0.1 < fraction < 0.9:
+            raise MeasurementError(f"a code pin sits at {fraction:.2f} of vdd at {moment:g} s")
+        code += weight * (fraction > 0.5)
+    return code
 
 
-def ramp_start_error_pct(time, copy, run, vref, vdd):
-    """Worst error, over the six ramps, of the replica current at the start of a ramp
-    against its value at the end, and of vref during a ramp against its final value."""
-    intervals = run_intervals(time, run, vdd)
-    vref_final = float(np.interp(intervals[-1][1], time, vref))
-    if vref_final <= 0:
-        raise MeasurementError("vref is not positive at the last ramp")
-    errors = []
-    for start, stop in intervals:
-        length = stop - start
-        early = mean_current(time, copy, start + 0.05 * length, start + 0.15 * length)
-        late = mean_current(time, copy, stop - 0.15 * length, stop - 0.05 * length)
-        if late <= 0:
-            raise MeasurementError("no replica current at the end of a ramp")
-        inside = (time >= start) & (time <= stop)
-        vref_error = np.max(np.abs(vref[inside] / vref_final - 1.0))
-        errors.append(100.0 * max(abs(early / late - 1.0), float(vref_error)))
-    return worst(errors)
+def power_down_na(time, supply, wake, sleep, second_wake):
+    """Cold and after-sleep supply currents in nA, and the larger of the two."""
+    if sleep + SLEEP_WINDOW[1] > second_wake:
+        raise MeasurementError("the sleep window runs past the second wake")
+    cold = mean_over(time, supply, (wake + COLD_WINDOW[0], wake + COLD_WINDOW[1])) * 1e9
+    after = mean_over(time, supply, (sleep + SLEEP_WINDOW[0], sleep + SLEEP_WINDOW[1])) * 1e9
+    return cold, after, worst([cold, after])
 
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -74,29 +86,38 @@ def main():
     if not np.isfinite(vdd):
         raise MeasurementError("SIGNOFF_VDD is not set")
 
-    time, (diff, ready, supply) = read_real(work / "wake_out.txt", count=3, single_scale=True)
-    if time[-1] < ENABLED_WINDOW[1]:
-        raise MeasurementError(f"the run ends at {time[-1]:g} s, before the enabled window")
-    print(f"pd_na = {mean_over(time, supply, POWER_DOWN_WINDOW) * 1e9:.6g}")
-    print(f"on_uw = {mean_over(time, supply, ENABLED_WINDOW) * vdd * 1e6:.6g}")
-    t_ready = ready_time(time, ready, vdd)
-    settled = settling_time(time, diff, WAKE_AT, band=0.01, average=FINAL_WINDOW)
-    print(f"ready_us = {(t_ready - WAKE_AT) * 1e6:.6g}")
-    print(f"settle_us = {max(t_ready - WAKE_AT, settled) * 1e6:.6g}")
+    time, (diff, ready, supply, en) = read_real(work / "wake_out.txt", count=4, single_scale=True)
+    wake, sleep, second_wake = enable_edges(time, en, vdd)
+
+    cold, after, larger = power_down_na(time, supply, wake, sleep, second_wake)
+    print(f"pd_cold_na = {cold:.6g}")
+    print(f"pd_sleep_na = {after:.6g}")
+    print(f"pd_na = {larger:.6g}")
+
+    t_ready = ready_time(time, ready, vdd, after=wake)
+    if t_ready >= sleep:
+        raise MeasurementError("ready did not rise before en fell")
+    if t_ready + ENABLED_WINDOW[1] > sleep:
+        raise MeasurementError("the enabled window runs past the fall of en")
+    enabled = mean_over(time, supply, (t_ready + ENABLED_WINDOW[0], t_ready + ENABLED_WINDOW[1]))
+    print(f"on_uw = {enabled * vdd * 1e6:.6g}")
+
+    first = time < sleep
+    settled = settling_time(time[first], diff[first], wake, band=0.01, average=FINAL_WINDOW)
+    print(f"ready_us = {(t_ready - wake) * 1e6:.6g}")
+    print(f"settle_us = {max(t_ready - wake, settled) * 1e6:.6g}")
     # A conversion started on ready must already see the settled output
-    print(f"late_settle_us = {max(0.0, settled - (t_ready - WAKE_AT)) * 1e6:.6g}")
+    print(f"late_settle_us = {max(0.0, settled - (t_ready - wake)) * 1e6:.6g}")
 
-    _, levels = read_real(work / "wake_code.txt", count=6, single_scale=True)
-    code = 0
-    for weight, level in zip((32, 16, 8, 4, 2, 1), levels):
-        fraction = level[-1] / vdd
-        if 0.1 < fraction < 0.9:
-            raise MeasurementError(f"a code pin ends at {fraction:.2f} of vdd")
-        code += weight * (fraction > 0.5)
+    code_time, levels = read_real(work / "wake_code.txt", count=6, single_scale=True)
+    code = code_at(code_time, levels, vdd, sleep - CODE_LEAD)
+    second_ready = ready_time(time, ready, vdd, after=second_wake)
+    code_second = code_at(code_time, levels, vdd, code_time[-1])
+    if second_ready >= code_time[-1]:
+        raise MeasurementError("the run ends before the second ready")
     print(f"code = {code}")
-
-    time, (copy, run, vref) = read_real(work / "wake_ramp.txt", count=3, single_scale=True)
-    print(f"ramp_start_err_pct = {ramp_start_error_pct(time, copy, run, vref, vdd):.6g}")
+    print(f"code_second = {code_second}")
+    print(f"code_change = {abs(code_second - code)}")
 
 
 if __name__ == "__main__":

@@ -15,10 +15,13 @@ HERE = Path(__file__).resolve().parent
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
+IX0        = 1.2     # uA, full-scale reference of every output
+REFERENCE_W = 4 * IX0  # nbias mirrors 1 uA per 4 um at L = 4
 FINGER_W   = 0.5     # every DAC device is fingers of 0.5/4, one model bin
 UNIT_L     = 4
 MAIN_FINGERS = 2     # a main unit, IX0/64, is two fingers
-                     # and a replica unit one, so the copy ratio is exactly 1/2
+REPLICA_L  = 4.21    # a replica unit is one finger of this length, so the copy ratio
+                     # is near 0.5 x 4/4.21 at every code; this is the centring trim
 CASCODE_L  = 1
 SWITCH_W   = 0.42
 SWITCH_L   = 0.15
@@ -27,7 +30,7 @@ WEIGHTS    = [1, 2, 4, 8, 16, 32]
 MAIN = ["o1fp", "o1gp", "o1fn", "o1gn", "o1x", "o1b",
         "o2fp", "o2gp", "o2fn", "o2gn", "o2x", "o2b"]
 
-PORTS = (["vdd", "vss", "nbias", "boost"] + ["b%d" % i for i in range(6)]
+PORTS = (["vdd", "vss", "en", "nbias", "boost"] + ["d%d" % i for i in range(6)]
          + ["b%db" % i for i in range(6)] + MAIN + ["rep"])
 
 MOS_AREAS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
@@ -73,12 +76,12 @@ class Sheet:
         self.label(x, y + 30, "vss")
 
 
-def group(sheet, prefix, fingers, output, bit, first, series=1):
+def group(sheet, prefix, fingers, output, bit, first, series=1, unit_l=UNIT_L):
     width = round(FINGER_W * fingers, 4)
     top = "vdd"
     for level in range(series):
         node = "%s_s%d" % (prefix, level) if level < series - 1 else "%s_c" % prefix
-        sheet.mos("pfet_01v8", "M%s_%d" % (prefix, level), node, "vdp", top, "vdd", width, UNIT_L,
+        sheet.mos("pfet_01v8", "M%s_%d" % (prefix, level), node, "vdp", top, "vdd", width, unit_l,
                   "%d fingers on the fixed line" % fingers if first else None, fingers=fingers)
         top = node
     drain = output if bit is None else "%s_k" % prefix
@@ -87,38 +90,42 @@ def group(sheet, prefix, fingers, output, bit, first, series=1):
     if bit is not None:
         sheet.mos("pfet_01v8", "M%s_o" % prefix, output, "b%db" % bit, drain, "vdd", SWITCH_W, SWITCH_L,
                   "minimum switch to the output" if first else None)
-        sheet.mos("pfet_01v8", "M%s_d" % prefix, "dump", "b%d" % bit, drain, "vdd", SWITCH_W, SWITCH_L,
-                  "and to the dump" if first else None)
+        sheet.mos("pfet_01v8", "M%s_d" % prefix, "dump", "d%d" % bit, drain, "vdd", SWITCH_W, SWITCH_L,
+                  "to the dump while searching, open once held" if first else None)
 
 
 def output(sheet, name, replica=False):
     per_unit = 1 if replica else MAIN_FINGERS
+    unit_l = REPLICA_L if replica else UNIT_L
     first = name in ("o1fp", "rep")
-    # The replica's fixed group is 29.5 units against the main outputs' 32: the
-    # half unit makes the search round, and 2.5 units centre the cutoff at tt.
-    group(sheet, name + "f", (29 if replica else 32) * per_unit, name, None, first)
+    group(sheet, name + "f", 32 * per_unit, name, None, first, unit_l=unit_l)
+    # Two fingers in series add about half a unit, so the search rounds
+    # instead of truncating.
     if replica:
-        group(sheet, name + "h", 1, name, None, True, series=2)
+        group(sheet, name + "h", 1, name, None, True, series=2, unit_l=unit_l)
     for bit, weight in enumerate(WEIGHTS):
-        group(sheet, "%s%d" % (name, bit), weight * per_unit, name, bit, first and bit == 0)
+        group(sheet, "%s%d" % (name, bit), weight * per_unit, name, bit, first and bit == 0, unit_l=unit_l)
     sheet.wire(name, "10f")
 
 
 def draw():
     sheet = Sheet()
     sheet.text("lact_dac  six-bit offset-binary switched-unit current DAC", 0, -500, 0.5)
-    sheet.text("Drawn by cells/draw_dac.py, do not edit by hand. I(code) = IX0 (32 + code)/64, IX0 = 1.2 uA. "
-               "Cw_* are wiring estimates.", 0, -440, 0.25)
+    sheet.text("Drawn by cells/draw_dac.py, do not edit by hand. I(code) = IX0 (32 + code)/64, IX0 = %g uA "
+               "set by MNR. Cw_* are wiring estimates." % IX0, 0, -440, 0.25)
+    sheet.text("d0 to d5 are high for a bit that is on or once the code is held, so the units of a bit "
+               "that is off stop instead of feeding the dump.", 0, -410, 0.25)
     for index, port in enumerate(PORTS):
         kind = "iopin" if port in ("vdd", "vss") else ("opin" if port in MAIN + ["rep"] else "ipin")
         sheet.lines.append("C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}\n" % (kind, -400 + 20 * index, index, port))
 
     # fixed bias lines
-    sheet.mos("nfet_01v8", "MNR", "vdp", "nbias", "vss", "vss", 4.8, 4, "IX0 = 1.2 uA from iref")
+    sheet.mos("nfet_01v8", "MNR", "vdp", "nbias", "vss", "vss", REFERENCE_W, 4, "IX0 = %g uA from iref" % IX0)
     sheet.mos("pfet_01v8", "MPR", "vdp", "vdp", "vdd", "vdd", FINGER_W * 64 * MAIN_FINGERS, UNIT_L,
               "64 units, sets the unit density", fingers=64 * MAIN_FINGERS)
-    sheet.mos("nfet_01v8", "MNC", "vdc", "nbias", "vss", "vss", 4, 4, "1 uA for the cascode line")
-    sheet.mos("pfet_01v8", "MPC", "vdc", "vdc", "vdd", "vdd", 1, 8, "low W/L: about 0.2 V across each source")
+    sheet.mos("nfet_01v8", "MNC", "vdc", "nbias", "vss", "vss", 2, 4, "0.5 uA for the cascode line")
+    sheet.mos("pfet_01v8", "MPC", "vdc", "vdc", "vdd", "vdd", 2, 8,
+              "W/L = 1/4 leaves vdc high enough for the replica cascodes at ss_cold")
     # Boost: during the bias wait a diode of four times the width joins each
     # line with four times the current, so the line slews fast and keeps its
     # voltage when the boost ends.
@@ -127,13 +134,26 @@ def draw():
     sheet.mos("nfet_01v8", "MNRJ", "vdp", "boost", "vdp_boost", "vss", 2, 0.15,
               "joins the boost diode to the line; 2 um keeps the drop at 4.8 uA under 1 mV")
     sheet.mos("nfet_01v8", "MNRS", "vdp_boost", "boost", "vdp_sink", "vss", 2, 0.15, "opens the boost sink")
-    sheet.mos("nfet_01v8", "MNRB", "vdp_sink", "nbias", "vss", "vss", 19.2, 4, "4.8 uA while boost is high")
-    sheet.mos("pfet_01v8", "MPCB", "vdc_boost", "vdc", "vdd", "vdd", 4, 8, "4x the cascode diode")
+    sheet.mos("nfet_01v8", "MNRB", "vdp_sink", "nbias", "vss", "vss", 4 * REFERENCE_W, 4,
+              "%g uA while boost is high" % (4 * IX0))
+    sheet.mos("pfet_01v8", "MPCB", "vdc_boost", "vdc", "vdd", "vdd", 8, 8, "4x the cascode diode")
     sheet.mos("nfet_01v8", "MNCJ", "vdc", "boost", "vdc_boost", "vss", 2, 0.15, "as MNRJ for the cascode line")
     sheet.mos("nfet_01v8", "MNCS", "vdc_boost", "boost", "vdc_sink", "vss", 2, 0.15, "as MNRS")
-    sheet.mos("nfet_01v8", "MNCB", "vdc_sink", "nbias", "vss", "vss", 16, 4, "4 uA while boost is high")
+    sheet.mos("nfet_01v8", "MNCB", "vdc_sink", "nbias", "vss", "vss", 8, 4, "2 uA while boost is high")
     sheet.mos("nfet_01v8", "MND", "dump", "dump", "vss", "vss", 4, 1, "dump diode near the outputs' level")
-    for net, value in (("vdp", "50f"), ("vdc", "50f"), ("dump", "30f")):
+    # power-down: every line and boost node to a rail
+    sheet.mos("pfet_01v8", "MPI", "enb", "en", "vdd", "vdd", 0.84, 0.15, "en inverter")
+    sheet.mos("nfet_01v8", "MNI", "enb", "en", "vss", "vss", 0.42, 0.15)
+    sheet.mos("pfet_01v8", "MPRO", "vdp", "en", "vdd", "vdd", 2, 0.5,
+              "pulls the 50 pF line to vdd in 0.1 us; L = 0.5 keeps its leakage off the line")
+    sheet.mos("pfet_01v8", "MPCO", "vdc", "en", "vdd", "vdd", 2, 0.5, "as MPRO for the cascode line")
+    sheet.mos("pfet_01v8", "MPRP", "vdp_boost", "boost", "vdd", "vdd", 0.42, 0.5,
+              "boost diode shorted while boost is low, so it carries nothing")
+    sheet.mos("pfet_01v8", "MPCP", "vdc_boost", "boost", "vdd", "vdd", 0.42, 0.5, "as MPRP")
+    sheet.mos("nfet_01v8", "MNRO", "vdp_sink", "enb", "vss", "vss", 0.42, 0.5, "sink nodes to vss in power-down")
+    sheet.mos("nfet_01v8", "MNCO", "vdc_sink", "enb", "vss", "vss", 0.42, 0.5)
+    sheet.mos("nfet_01v8", "MNDO", "dump", "enb", "vss", "vss", 0.42, 0.5, "dump to vss in power-down")
+    for net, value in (("vdp", "50f"), ("vdc", "50f"), ("dump", "30f"), ("enb", "5f")):
         sheet.wire(net, value)
 
     for name in MAIN:

@@ -10,7 +10,6 @@ C {iopin.sym} -300 -300 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p1 lab=vss}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=iref}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=en}
-C {ipin.sym} -300 -220 0 0 {name=p4 lab=boost}
 C {opin.sym} -300 -200 0 0 {name=p5 lab=vcm}
 C {opin.sym} -300 -180 0 0 {name=p6 lab=nbias}
 C {opin.sym} -300 -160 0 0 {name=p7 lab=pbias}
@@ -68,34 +67,6 @@ C {lab_pin.sym} 320 170 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 200 0 0 {name=l30 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 200 0 0 {name=l31 sig_type=std_logic lab=vdd}
 T {power-down: line to vdd} 240 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPB L=4 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 230 0 0 {name=l32 sig_type=std_logic lab=pboost}
-C {lab_pin.sym} 620 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 200 0 0 {name=l34 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 620 200 0 0 {name=l35 sig_type=std_logic lab=vdd}
-T {boost: a 4x diode at 4 uA joins the line, same density so same voltage} 540 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MNBJ L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 170 0 0 {name=l36 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 920 230 0 0 {name=l37 sig_type=std_logic lab=pboost}
-C {lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 920 200 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {joins the boost diode to the line; 2 um keeps its drop at 4 uA under 1 mV} 840 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNBS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 170 0 0 {name=l40 sig_type=std_logic lab=pboost}
-C {lab_pin.sym} 1220 230 0 0 {name=l41 sig_type=std_logic lab=psink}
-C {lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=boost}
-C {lab_pin.sym} 1220 200 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {opens the boost sink, same size as MNBJ} 1140 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MNBK L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 170 0 0 {name=l44 sig_type=std_logic lab=psink}
-C {lab_pin.sym} 1520 230 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1520 200 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {4 uA, four times MNP, for the 4x boost diode} 1440 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 430 0 0 {name=l48 sig_type=std_logic lab=enb}
@@ -125,3 +96,4 @@ C {lab_pin.sym} 1500 430 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {capa.sym} 0 600 0 0 {name=Cw_enb m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 570 0 0 {name=l64 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 0 630 0 0 {name=l65 sig_type=std_logic lab=vss}
+T {No pbias boost: it raised every PMOS copy during the wait. In power-down iref flows on through RVCM and MNOFF to vss.} 0 -310 0 0 0.2 0.2 {}

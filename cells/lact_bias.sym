@@ -23,9 +23,6 @@ T {iref} -75 35 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=en dir=in}
 L 4 -100 60 -80 60 {}
 T {en} -75 55 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=boost dir=in}
-L 4 -100 80 -80 80 {}
-T {boost} -75 75 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=vcm dir=out}
 L 4 -100 100 -80 100 {}
 T {vcm} -75 95 0 0 0.15 0.15 {}

@@ -50,24 +50,24 @@ T {boosti} -75 215 0 0 0.15 0.15 {}
 B 5 -102.5 237.5 -97.5 242.5 {name=pdi dir=in}
 L 4 -100 240 -80 240 {}
 T {pdi} -75 235 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=b0 dir=out}
+B 5 -102.5 257.5 -97.5 262.5 {name=d0 dir=out}
 L 4 -100 260 -80 260 {}
-T {b0} -75 255 0 0 0.15 0.15 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=b1 dir=out}
+T {d0} -75 255 0 0 0.15 0.15 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=d1 dir=out}
 L 4 -100 280 -80 280 {}
-T {b1} -75 275 0 0 0.15 0.15 {}
-B 5 -102.5 297.5 -97.5 302.5 {name=b2 dir=out}
+T {d1} -75 275 0 0 0.15 0.15 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=d2 dir=out}
 L 4 -100 300 -80 300 {}
-T {b2} -75 295 0 0 0.15 0.15 {}
-B 5 -102.5 317.5 -97.5 322.5 {name=b3 dir=out}
+T {d2} -75 295 0 0 0.15 0.15 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=d3 dir=out}
 L 4 -100 320 -80 320 {}
-T {b3} -75 315 0 0 0.15 0.15 {}
-B 5 -102.5 337.5 -97.5 342.5 {name=b4 dir=out}
+T {d3} -75 315 0 0 0.15 0.15 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=d4 dir=out}
 L 4 -100 340 -80 340 {}
-T {b4} -75 335 0 0 0.15 0.15 {}
-B 5 -102.5 357.5 -97.5 362.5 {name=b5 dir=out}
+T {d4} -75 335 0 0 0.15 0.15 {}
+B 5 -102.5 357.5 -97.5 362.5 {name=d5 dir=out}
 L 4 -100 360 -80 360 {}
-T {b5} -75 355 0 0 0.15 0.15 {}
+T {d5} -75 355 0 0 0.15 0.15 {}
 B 5 -102.5 377.5 -97.5 382.5 {name=b0b dir=out}
 L 4 -100 380 -80 380 {}
 T {b0b} -75 375 0 0 0.15 0.15 {}

@@ -245,3 +245,10 @@ C {lab_pin.sym} 1200 1190 0 0 {name=l170 lab=vss}
 C {capa.sym} 1320 1160 0 0 {name=Cw_rb m=1 value=3f}
 C {lab_pin.sym} 1320 1130 0 0 {name=l171 lab=rb}
 C {lab_pin.sym} 1320 1190 0 0 {name=l172 lab=vss}
+T {clr also pulls the tail to vss, because clkb high leaves it floating between two off devices.} 0 1240 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1270 0 0 {name=l173 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 1330 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1300 0 0 {name=l175 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 20 1300 0 0 {name=l176 sig_type=std_logic lab=vss}

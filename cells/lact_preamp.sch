@@ -224,3 +224,23 @@ C {lab_pin.sym} 240 1130 0 0 {name=l158 lab=vss}
 C {capa.sym} 360 1100 0 0 {name=Cw_pdb m=1 value=2f}
 C {lab_pin.sym} 360 1070 0 0 {name=l159 lab=pdb}
 C {lab_pin.sym} 360 1130 0 0 {name=l160 lab=vss}
+T {pd high also pulls the tail and both outputs to vss, so no node is left to drift below vss and a later wake starts from rest.} 0 1240 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M39 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1270 0 0 {name=l161 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 20 1330 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1300 0 0 {name=l163 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 1300 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1300 0 0 {name=M40 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 180 1270 0 0 {name=l165 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 180 1330 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 140 1300 0 0 {name=l167 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 180 1300 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1300 0 0 {name=M41 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 340 1270 0 0 {name=l169 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 340 1330 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 1300 0 0 {name=l171 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 340 1300 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {Output and tail pull-downs nfet_01v8 W=0.42 L=1 settle in well under 1 us and leak little against 0.15 uA per side.} 0 1380 0 0 0.22 0.22 {}

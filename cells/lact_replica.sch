@@ -12,6 +12,7 @@ C {iopin.sym} -400 -140 0 0 {name=p3 lab=ramp}
 C {ipin.sym} -400 -120 0 0 {name=p4 lab=rst}
 C {ipin.sym} -400 -100 0 0 {name=p5 lab=run}
 C {ipin.sym} -400 -80 0 0 {name=p6 lab=runb}
+C {ipin.sym} -400 -60 0 0 {name=p7 lab=pd}
 T {iin always has a path, to ramp while run is high and to vss otherwise.} 0 -200 0 0 0.22 0.22 {}
 T {Both switches have their gate at a rail when on, so iin stays one Vsg above vss either way.} 0 -175 0 0 0.22 0.22 {}
 T {Steering pfet_01v8 W=1 L=0.5 with bulk on iin keeps gate charge on the ramp small and iin below vdd - 0.4 V.} 0 -60 0 0 0.22 0.22 {}
@@ -31,3 +32,10 @@ C {lab_pin.sym} 340 -30 2 0 {name=l9 lab=ramp}
 C {lab_pin.sym} 300 0 0 0 {name=l10 lab=rst}
 C {lab_pin.sym} 340 30 2 0 {name=l11 lab=vss}
 C {lab_pin.sym} 340 0 2 0 {name=l12 lab=vss}
+T {pd holds iin at vss, so the DAC's replica output never floats once the search is over or the IP sleeps.} 480 -60 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M4 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 500 -30 0 0 {name=l13 sig_type=std_logic lab=iin}
+C {lab_pin.sym} 500 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 0 0 0 {name=l15 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 500 0 0 0 {name=l16 sig_type=std_logic lab=vss}

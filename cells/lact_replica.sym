@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -80 60 -80 {}
-L 4 60 -80 60 80 {}
-L 4 60 80 -60 80 {}
-L 4 -60 80 -60 -80 {}
+L 4 60 -80 60 100 {}
+L 4 60 100 -60 100 {}
+L 4 -60 100 -60 -80 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=vdd dir=inout}
 L 4 -80 -60 -60 -60 {}
 T {vdd} -55 -65 0 0 0.15 0.15 {}
@@ -32,5 +32,8 @@ T {run} -55 35 0 0 0.15 0.15 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=runb dir=in}
 L 4 -80 60 -60 60 {}
 T {runb} -55 55 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=pd dir=in}
+L 4 -80 80 -60 80 {}
+T {pd} -55 75 0 0 0.15 0.15 {}
 T {@symname} -40 -100 0 0 0.3 0.3 {}
 T {@name} 65 -95 0 0 0.2 0.2 {}

@@ -10,15 +10,17 @@
 * ----------------------------------------------------------------------------
 * Bias and logic buffers
 * ----------------------------------------------------------------------------
-xbias  vdd vss iref en boost vcm nbias pbias  lact_bias
+xbias  vdd vss iref en vcm nbias pbias  lact_bias
 xbuf   vdd vss c0 c1 c2 c3 c4 c5 rsti runi firei boosti pdi
-+      b0 b1 b2 b3 b4 b5 b0b b1b b2b b3b b4b b5b rst run runb fire boost pd
++      d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b rst run runb fire boost pd
 +      lact_buffer
 
 * ----------------------------------------------------------------------------
 * Current DAC
 * ----------------------------------------------------------------------------
-xdac   vdd vss nbias boost b0 b1 b2 b3 b4 b5 b0b b1b b2b b3b b4b b5b
+* pd is high from the final code on, so d0..d5 open both switches of every
+* unit that is off and nothing is dumped once the code is held.
+xdac   vdd vss en nbias boost d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 +      o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep
 +      lact_dac
 
@@ -40,7 +42,7 @@ xcaps  e1p e1n e2p e2n ramp vss  lact_caps
 * Calibration comparator
 * ----------------------------------------------------------------------------
 xref   vdd vss nbias pbias pd vref  lact_reference
-xrep   vdd vss rep ramp rst run runb  lact_replica
+xrep   vdd vss rep ramp rst run runb pd  lact_replica
 xpre   vdd vss ramp vref prp prn nbias pbias pd  lact_preamp
 xlatch vdd vss prp prn fire pd cmp cmpb  lact_latch
 

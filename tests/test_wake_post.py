@@ -12,58 +12,131 @@ import wake_post  # noqa: E402
 from lact_meas import MeasurementError  # noqa: E402
 
 VDD = 1.8
-STEP = 10e-9
+STEP = 50e-9
+WAKE, SLEEP, SECOND_WAKE, END = 10e-6, 72e-6, 104e-6, 158e-6
+READY, SECOND_READY = 60.5e-6, 154.5e-6
 
 
-def ramps(start_errors, vref_error=0.0, count=6):
-    """Six 4 us ramps, 6 us apart; ramp k starts at I (1 + start_errors[k]) and
-    settles to I within 0.5 us. vref steps by vref_error inside ramp 2."""
-    time = np.arange(0.0, 8e-6 + 6e-6 * count, STEP)
-    run = np.zeros_like(time)
-    copy = np.full_like(time, 200e-9)
-    vref = np.full_like(time, 0.3)
-    for index in range(count):
-        start = 2e-6 + 6e-6 * index
-        inside = (time >= start) & (time < start + 4e-6)
-        run[inside] = VDD
-        settle = np.exp(-(time[inside] - start) / 0.2e-6)
-        copy[inside] = 200e-9 * (1 + start_errors[index] * settle)
-        if index == 2 and vref_error:
-            vref[inside] = 0.3 * (1 + vref_error)
-    return time, copy, run, vref
+def enable(time):
+    return VDD * (((time >= WAKE) & (time < SLEEP)) | (time >= SECOND_WAKE))
 
 
-def test_settled_ramps_give_nearly_zero():
-    time, copy, run, vref = ramps([0.0] * 6)
-    assert wake_post.ramp_start_error_pct(time, copy, run, vref, VDD) == pytest.approx(0.0, abs=1e-9)
+def pins(time, first, second):
+    """Code pins (code5 first): 32 while en is low, the found code while high."""
+    code = np.where(time < SLEEP, first, second)
+    code = np.where(enable(time) > 0, code, 32)
+    return [VDD * ((code >> bit) & 1).astype(float) for bit in range(5, -1, -1)]
 
 
-def test_start_error_known_answer():
-    # window 0.2 to 0.6 us after the start: mean of exp(-t/0.2us) there
-    window = np.arange(0.2e-6, 0.6e-6, STEP)
-    expected = 100 * 0.05 * np.mean(np.exp(-window / 0.2e-6))
-    time, copy, run, vref = ramps([0.0, 0.0, 0.05, 0.0, 0.0, 0.0])
-    assert wake_post.ramp_start_error_pct(time, copy, run, vref, VDD) == pytest.approx(expected, rel=0.05)
+def record(tmp_path, first=45, second=45, cold=5e-9, after=8e-9, on=40e-6):
+    time = np.arange(0.0, END, STEP)
+    en = enable(time)
+    ready = VDD * (((time >= READY) & (time < SLEEP)) | (time >= SECOND_READY)).astype(float)
+    supply = np.where(en > 0, on, 0.0)
+    supply = np.where(time < WAKE, cold, supply)
+    supply = np.where((time >= SLEEP) & (time < SECOND_WAKE), after, supply)
+    # first-order settling from the first wake, held through the sleep
+    diff = 0.1 * (1 - np.exp(-np.clip(time - WAKE, 0, None) / 5e-6))
+    rows = np.column_stack([time, diff, ready, supply, en])
+    np.savetxt(tmp_path / "wake_out.txt", rows)
+    np.savetxt(tmp_path / "wake_code.txt", np.column_stack([time] + pins(time, first, second)))
 
 
-@pytest.mark.parametrize("errors", [[0.01, 0.0, 0.0, 0.0, 0.0, -0.04], [-0.04, 0.0, 0.0, 0.0, 0.0, 0.01]])
-def test_worst_ramp_is_picked_in_either_order(errors):
-    time, copy, run, vref = ramps(errors)
-    worst = wake_post.ramp_start_error_pct(time, copy, run, vref, VDD)
-    time, copy, run, vref = ramps([min(errors, key=abs)] + [0.0] * 5)
-    smaller = wake_post.ramp_start_error_pct(time, copy, run, vref, VDD)
-    assert worst > 3 * smaller
+def figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    wake_post.main()
+    lines = capsys.readouterr().out.splitlines()
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in lines)}
 
 
-def test_vref_error_counts():
-    time, copy, run, vref = ramps([0.0] * 6, vref_error=0.01)
-    assert wake_post.ramp_start_error_pct(time, copy, run, vref, VDD) == pytest.approx(1.0, rel=1e-3)
+# ----------------------------------------------------------------------------
+# Whole post on a synthetic run
+# ----------------------------------------------------------------------------
+
+def test_known_answers(tmp_path, monkeypatch, capsys):
+    record(tmp_path)
+    result = figures(tmp_path, monkeypatch, capsys)
+    assert result["pd_cold_na"] == pytest.approx(5.0)
+    assert result["pd_sleep_na"] == pytest.approx(8.0)
+    assert result["pd_na"] == pytest.approx(8.0)
+    assert result["on_uw"] == pytest.approx(40e-6 * VDD * 1e6)
+    assert result["ready_us"] == pytest.approx(50.5, abs=0.06)
+    assert result["settle_us"] == pytest.approx(50.5, abs=0.06)
+    assert result["late_settle_us"] == 0
+    assert result["code"] == 45
+    assert result["code_second"] == 45
+    assert result["code_change"] == 0
 
 
-def test_five_ramps_fail():
-    time, copy, run, vref = ramps([0.0] * 5, count=5)
+@pytest.mark.parametrize("cold, after", [(5e-9, 30e-9), (30e-9, 5e-9)])
+def test_larger_power_down_figure_in_either_order(tmp_path, monkeypatch, capsys, cold, after):
+    record(tmp_path, cold=cold, after=after)
+    result = figures(tmp_path, monkeypatch, capsys)
+    assert result["pd_na"] == pytest.approx(30.0)
+    assert result["pd_cold_na"] == pytest.approx(cold * 1e9)
+    assert result["pd_sleep_na"] == pytest.approx(after * 1e9)
+
+
+@pytest.mark.parametrize("first, second", [(18, 21), (21, 18)])
+def test_code_change_in_either_order(tmp_path, monkeypatch, capsys, first, second):
+    record(tmp_path, first=first, second=second)
+    result = figures(tmp_path, monkeypatch, capsys)
+    assert result["code"] == first
+    assert result["code_second"] == second
+    assert result["code_change"] == 3
+
+
+def test_garbled_code_file_fails(tmp_path, monkeypatch):
+    record(tmp_path)
+    (tmp_path / "wake_code.txt").write_text("0 1.8 0 1.8\n1e-9 1.8 zero 1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(MeasurementError):
-        wake_post.ramp_start_error_pct(time, copy, run, vref, VDD)
+        wake_post.main()
+
+
+def test_missing_waveform_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasurementError):
+        wake_post.main()
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+def test_enable_edges_known_answer():
+    time = np.arange(0.0, END, STEP)
+    wake, sleep, second = wake_post.enable_edges(time, enable(time), VDD)
+    assert (wake, sleep, second) == pytest.approx((WAKE, SLEEP, SECOND_WAKE), abs=STEP)
+
+
+def test_enable_without_second_wake_fails():
+    time = np.arange(0.0, END, STEP)
+    en = VDD * ((time >= WAKE) & (time < SLEEP))
+    with pytest.raises(MeasurementError):
+        wake_post.enable_edges(time, en, VDD)
+
+
+def test_code_at_mid_rail_fails():
+    time = np.linspace(0, 1e-6, 11)
+    levels = [np.full_like(time, VDD)] * 5 + [np.full_like(time, VDD / 2)]
+    with pytest.raises(MeasurementError):
+        wake_post.code_at(time, levels, VDD, 0.5e-6)
+
+
+def test_code_at_needs_six_pins():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError):
+        wake_post.code_at(time, [np.zeros_like(time)] * 5, VDD, 0.5e-6)
+
+
+def test_sleep_window_past_second_wake_fails():
+    time = np.arange(0.0, END, STEP)
+    with pytest.raises(MeasurementError):
+        wake_post.power_down_na(time, np.zeros_like(time), WAKE, SLEEP, SLEEP + 25e-6)
 
 
 def test_mean_over_known_answer_and_empty_window():
@@ -77,10 +150,3 @@ def test_ready_that_never_rises_fails():
     time = np.linspace(0, 10e-6, 11)
     with pytest.raises(MeasurementError):
         wake_post.ready_time(time, np.zeros_like(time), VDD)
-
-
-def test_missing_waveform_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    with pytest.raises(MeasurementError):
-        wake_post.main()
