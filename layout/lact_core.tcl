@@ -54,18 +54,24 @@ set pitchy 46.00
 set cols   10
 set rows   7
 
-# one metal3 bottom plate, all vss
+# Metal3 bottom plate, all vss: one strip a row, joined at the left. The
+# channels are left open, so the trunks there add almost nothing to their
+# nodes and the drawn ratio stays at the unit count.
 set edge 1.0
-rect m3 [expr {-$edge}] [expr {-$edge}] \
-    [expr {($cols - 1) * $pitchx + $side + $edge}] [expr {($rows - 1) * $pitchy + $side + 4.0}]
+set right [expr {($cols - 1) * $pitchx + $side + $edge}]
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$row * $pitchy}]
+    rect m3 [expr {-$edge}] [expr {$y - $edge}] $right [expr {$y + $side + 2.0}]
+}
+rect m3 [expr {-$edge}] [expr {-$edge}] 3.0 [expr {($rows - 1) * $pitchy + $side + 2.0}]
 
 # Channel above each core row: one metal5 trunk a net. The two sides of an
 # integrator never run side by side, because their coupling adds to the
 # differential capacitance that the replica does not see, and they sit
 # mirrored about crep. Every stub crosses the whole channel, so each unit
 # carries the same wire.
-set trunk {A 2.175 C 6.375 R 10.575 D 14.775 B 18.975}
-set stubtop [expr {$side + 19.975}]
+set trunk {A 4.3 C 7.7 R 11.1 D 14.5 B 17.9}
+set stubtop [expr {$side + 18.9}]
 set busx  [expr {$cols * $pitchx + 4.0}]
 set bus   {A 0 C 5 R 10 D 15 B 20}
 array set reach {}
@@ -80,17 +86,19 @@ for {set row 0} {$row < $rows} {incr row} {
             set kind [lindex $plan [expr {$rows - 2 - $row}] [expr {$col - 1}]]
         }
 
-        # unit: capm with its top-plate contact
-        rect mimcap $x $y [expr {$x + $side}] [expr {$y + $side}]
-        rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $side - 0.195}] [expr {$y + $side - 0.195}]
-        rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $side - 0.2}] [expr {$y + $side - 0.2}]
-
+        # Unit: capm with one small top-plate contact under its stub. A
+        # contact over the whole plate would bring metal4 over the metal3
+        # plate, which the extraction counts as 7% more capacitance that
+        # the top plate screens in silicon.
         set xm [expr {$x + $side / 2.0}]
         set ytop [expr {$y + $side}]
+        rect mimcap $x $y [expr {$x + $side}] $ytop
+        rect m4 [expr {$xm - 2.1}] [expr {$ytop - 4.3}] [expr {$xm + 2.1}] [expr {$ytop - 0.1}]
+        rect mimcc [expr {$xm - 2.0}] [expr {$ytop - 4.2}] [expr {$xm + 2.0}] [expr {$ytop - 0.2}]
         if {$kind eq "X"} {
             # dummy top plate down to the vss plate
-            rect m4 [expr {$xm - 1.0}] [expr {$ytop - 1.0}] [expr {$xm + 1.0}] [expr {$ytop + 3.0}]
-            rect via3 [expr {$xm - 0.6}] [expr {$ytop + 1.4}] [expr {$xm + 0.6}] [expr {$ytop + 2.6}]
+            rect m4 [expr {$xm - 1.0}] [expr {$ytop - 1.0}] [expr {$xm + 1.0}] [expr {$ytop + 2.0}]
+            rect via3 [expr {$xm - 0.6}] [expr {$ytop + 0.4}] [expr {$xm + 0.6}] [expr {$ytop + 1.6}]
             continue
         }
 
