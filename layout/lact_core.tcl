@@ -54,9 +54,8 @@ set pitchy 46.00
 set cols   10
 set rows   7
 
-# Metal3 bottom plate, all vss: one strip a row, joined at the left. The
-# channels are left open, so the trunks there add almost nothing to their
-# nodes and the drawn ratio stays at the unit count.
+# Metal3 bottom plate, all vss, one strip a row joined at the left. The
+# channels are left open, so the trunks over them add little to their nodes.
 set edge 1.0
 set right [expr {($cols - 1) * $pitchx + $side + $edge}]
 for {set row 0} {$row < $rows} {incr row} {
