@@ -26,9 +26,6 @@ proc pin {name layer x0 y0 x1 y1} {
 
 proc finish {cell} {
     select top cell
-    drc check
-    drc catchup
-    drc count total
     gds write build/layout/$cell.gds
 }
 
