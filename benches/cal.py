@@ -48,6 +48,14 @@ def static_logic(vdd, code):
 
 # Devices meant to be saturated, for the headroom margins (Vds - Vdsat)
 SATURATED = [
+    ("rgcp_cg", "xrgcp.xm3", "nfet_01v8_lvt"),
+    ("rgcn_cg", "xrgcn.xm3", "nfet_01v8_lvt"),
+    ("split_mirror", "xsplit.xmrc", "pfet_01v8_lvt"),
+    ("split_copy", "xsplit.xmdc", "pfet_01v8_lvt"),
+    ("split_cascode", "xsplit.xmdk", "pfet_01v8_lvt"),
+    ("split_follower", "xsplit.xmf", "pfet_01v8_lvt"),
+    ("split_iq_sink", "xsplit.xmq1", "nfet_01v8"),
+    ("int1_ia_sink", "xint1.xmsap", "nfet_01v8"),
     ("int1_follower", "xint1.xmbp", "nfet_01v8_lvt"),
     ("int1_charge", "xint1.xmdp", "nfet_01v8_lvt"),
     ("int1_cross", "xint1.xmxp", "nfet_01v8_lvt"),
@@ -55,13 +63,23 @@ SATURATED = [
     ("int1_cascode", "xint1.xmkp", "nfet_01v8_lvt"),
     ("int1_ix_sink", "xint1.xmsxp", "nfet_01v8"),
     ("int1_ib_sink", "xint1.xmsbp", "nfet_01v8"),
-    ("int1_out_copy", "xint1.xmpap", "pfet_01v8_lvt"),
+    ("int1_out_copy", "xint1.xmpap", "pfet_01v8"),
+    ("int2_ia_sink", "xint2.xmsap", "nfet_01v8"),
+    ("int2_copy", "xint2.xmop", "nfet_01v8_lvt"),
     ("int2_cascode", "xint2.xmkp", "nfet_01v8_lvt"),
-    ("int2_out_copy", "xint2.xmpap", "pfet_01v8_lvt"),
+    ("int2_out_copy", "xint2.xmpap", "pfet_01v8"),
     ("dac_source", "xdac.xmo1gpf_0", "pfet_01v8"),
     ("dac_cascode", "xdac.xmo1gpf_k", "pfet_01v8"),
     ("output_sink", "xout.xmsp", "nfet_01v8"),
     ("vcm_sink", "xbias.xmnfs", "nfet_01v8"),
+]
+
+# Output copies whose current at zero input is the idle Io of each side
+IDLE = [
+    ("io1p_ua", "xint1.xmop"),
+    ("io1n_ua", "xint1.xmon"),
+    ("io2p_ua", "xint2.xmop"),
+    ("io2n_ua", "xint2.xmon"),
 ]
 
 
@@ -71,6 +89,9 @@ def margin_lines():
         device = f"@m.xcore.{path}.msky130_fd_pr__{model}"
         lines.append(f"let sat_{name}_mv = 1000*(abs({device}[vds]) - abs({device}[vdsat]))")
     lines.append("print " + " ".join(f"sat_{name}_mv" for name, _, _ in SATURATED))
+    for name, path in IDLE:
+        lines.append(f"let {name} = 1e6*@m.xcore.{path}.msky130_fd_pr__nfet_01v8_lvt[id]")
+    lines.append("print " + " ".join(name for name, _ in IDLE))
     return "\n".join(lines)
 
 
@@ -141,8 +162,9 @@ wrdata {name}.txt h
 """
     log = run(work, name, deck)
     margins = {label: measured(log, f"sat_{label}_mv") for label, _, _ in SATURATED}
+    idle = {label: measured(log, label) for label, _ in IDLE}
     freq, (h,) = read_complex(f"{work}/{name}.txt", count=1, single_scale=True)
-    return freq, h, margins
+    return freq, h, margins, idle
 
 
 def noise(work, vdd, code):
@@ -195,8 +217,8 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
 
     code = calibrate(work, vdd)
-    freq, h, margins = response(work, vdd, code, "ac")
-    freq_pre, h_pre, _ = response(work, vdd, PRECAL_CODE, "ac_precal")
+    freq, h, margins, idle = response(work, vdd, code, "ac")
+    freq_pre, h_pre, _, _ = response(work, vdd, PRECAL_CODE, "ac_precal")
 
     figures = {
         "code": code,
@@ -208,6 +230,7 @@ def main():
     }
     figures.update({f"sat_{label}_mv": value for label, value in margins.items()})
     figures["sat_min_mv"] = min(margins.values())
+    figures.update(idle)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

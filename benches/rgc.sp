@@ -5,32 +5,33 @@ lact_rgc loop gain, phase margin and headroom
 * The loop is closed for DC by Lbreak and opened for AC, where Cinj drives
 * the common-gate device's gate from Vinj. The amplifier output carries a
 * replica of that gate (XMgate) because the break removes the real one.
+* Its source follows vcm through an ideal copy, so the replica's current
+* does not load the vcm follower.
 
 * ----------------------------------------------------------------------------
-* Supplies and bias lines
+* Supplies and bias
 * ----------------------------------------------------------------------------
-Vdd   vdd   0  {vdd}
-Vss   vss   0  0
-Inb   vdd   nbias  1u
-XMnb  nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
-+     nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-Ipb   pbias vss    1u
-XMpb  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
-+     nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* vcm, nbias and pbias come from the circuit's own generator, so every corner
+* runs at its own common mode.
+Vdd    vdd    0  {vdd}
+Vss    vss    0  0
+Iref   0      iref  1u
+Ven    en     0  {vdd}
+Vboost boost  0  0
+Xbias  vdd vss iref en boost vcm nbias pbias lact_bias
 
 * ----------------------------------------------------------------------------
-* Input source and reference
+* Input source at vcm plus an offset
 * ----------------------------------------------------------------------------
-Vcm   vcm   0  0.6
-Vsrc  src   0  0.6
-Rsrc  src   pad  1k
+Voff   off    0    0
+Esrc   src    vcm  off 0 1
+Rsrc   src    pad  1k
 
 * ----------------------------------------------------------------------------
-* First integrator input, one lvt unit at IX plus the mirrored current
+* Split mirror diode as the load of the common-gate drain
 * ----------------------------------------------------------------------------
-Iix   vdd   out  0.62u
-XMix  out   out vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=40 nf=1 ad=11.6 pd=80.58 as=11.6 ps=80.58
-+     nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+XMload out out vdd vdd sky130_fd_pr__pfet_01v8_lvt L=9 W=12 nf=1 ad=3.48 pd=24.58 as=3.48 ps=24.58
++      nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ----------------------------------------------------------------------------
 * Loop break
@@ -39,7 +40,7 @@ Lbreak amp  cg   1e9
 Cinj   inj  cg   1
 Vinj   inj  0    dc 0 ac 1
 Vgdrain  gate_drain  0  0.9
-Vgsource gate_source 0  0.6
+Egsource gate_source 0  vcm 0 1
 XMgate gate_drain amp gate_source gate_source sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=1
 +      ad=17.4 pd=120.58 as=17.4 ps=120.58 nrd=0.00483 nrs=0.00483 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -54,18 +55,16 @@ let x_error_mv = 1000*(v(xdut.x) - v(vcm))
 let regulated  = abs(x_error_mv) lt 5
 let ik_ua      = 1e6*@m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]
 let i_cg_ua    = 1e6*@m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_out_ua   = 1e6*@m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+let vcm_v      = v(vcm)
 let i_tail_ua  = 1e6*@m.xdut.xm6.msky130_fd_pr__pfet_01v8[id]
 let i_second_ua = 1e6*@m.xdut.xm14.msky130_fd_pr__nfet_01v8[id]
 let v_cg       = v(cg)
-let v_mirror   = v(xdut.mirror)
+
 let v_out      = v(out)
 
 * Saturation margins, Vds - Vdsat in mV
 let sat_sink_mv        = 1000*(abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_cg_mv          = 1000*(abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let sat_mirror_in_mv   = 1000*(abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_mirror_out_mv  = 1000*(abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let sat_tail_mv        = 1000*(abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds])     - abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_in_x_mv        = 1000*(abs(@m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let sat_in_vcm_mv      = 1000*(abs(@m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -73,18 +72,16 @@ let sat_load_in_mv     = 1000*(abs(@m.xdut.xm10.msky130_fd_pr__nfet_01v8[vds])  
 let sat_load_out_mv    = 1000*(abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8[vds])    - abs(@m.xdut.xm12.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_second_mv      = 1000*(abs(@m.xdut.xm14.msky130_fd_pr__nfet_01v8[vds])    - abs(@m.xdut.xm14.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_second_load_mv = 1000*(abs(@m.xdut.xm15.msky130_fd_pr__pfet_01v8[vds])    - abs(@m.xdut.xm15.msky130_fd_pr__pfet_01v8[vdsat]))
-let margins     = vector(11)
+let margins     = vector(9)
 let margins[0]  = sat_sink_mv
 let margins[1]  = sat_cg_mv
-let margins[2]  = sat_mirror_in_mv
-let margins[3]  = sat_mirror_out_mv
-let margins[4]  = sat_tail_mv
-let margins[5]  = sat_in_x_mv
-let margins[6]  = sat_in_vcm_mv
-let margins[7]  = sat_load_in_mv
-let margins[8]  = sat_load_out_mv
-let margins[9]  = sat_second_mv
-let margins[10] = sat_second_load_mv
+let margins[2]  = sat_tail_mv
+let margins[3]  = sat_in_x_mv
+let margins[4]  = sat_in_vcm_mv
+let margins[5]  = sat_load_in_mv
+let margins[6]  = sat_load_out_mv
+let margins[7]  = sat_second_mv
+let margins[8]  = sat_second_load_mv
 let sat_min_mv  = minimum(margins)
 
 * ----------------------------------------------------------------------------
@@ -103,13 +100,13 @@ let unity_khz = unity_hz/1000
 * ----------------------------------------------------------------------------
 * Input resistor and full scale with the common mode 20 mV off
 * ----------------------------------------------------------------------------
-alter vsrc dc = 0.72
+alter voff dc = 0.12
 op
 let regulated  = abs(v(xdut.x) - v(vcm)) lt 5m
 let r_in_kohm  = (v(pad) - v(xdut.x))/(v(src) - v(pad))
 let i_cg_fs_ua = 1e6*@m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
 
-alter vsrc dc = 0.48
+alter voff dc = -0.12
 op
 let regulated    = abs(v(xdut.x) - v(vcm)) lt 5m
 let sat_cg_fs_mv = 1000*(abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
@@ -129,16 +126,13 @@ if regulated
   echo "x_error_mv = $&x_error_mv"
   echo "ik_ua = $&ik_ua"
   echo "i_cg_ua = $&i_cg_ua"
-  echo "i_out_ua = $&i_out_ua"
+  echo "vcm_v = $&vcm_v"
   echo "i_tail_ua = $&i_tail_ua"
   echo "i_second_ua = $&i_second_ua"
   echo "v_cg = $&v_cg"
-  echo "v_mirror = $&v_mirror"
   echo "v_out = $&v_out"
   echo "sat_sink_mv = $&sat_sink_mv"
   echo "sat_cg_mv = $&sat_cg_mv"
-  echo "sat_mirror_in_mv = $&sat_mirror_in_mv"
-  echo "sat_mirror_out_mv = $&sat_mirror_out_mv"
   echo "sat_tail_mv = $&sat_tail_mv"
   echo "sat_in_x_mv = $&sat_in_x_mv"
   echo "sat_in_vcm_mv = $&sat_in_vcm_mv"

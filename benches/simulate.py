@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 # DAC full-scale reference, I(code) = IX0 (32 + code)/64 (lact_dac)
-IX0 = 1.2e-6
+IX0 = 0.84e-6
 RESISTOR = 100e3
 SOURCE = 1e3
 

@@ -107,14 +107,14 @@ def output(sheet, name, replica=False):
 def draw():
     sheet = Sheet()
     sheet.text("lact_dac  six-bit offset-binary switched-unit current DAC", 0, -500, 0.5)
-    sheet.text("Drawn by cells/draw_dac.py, do not edit by hand. I(code) = IX0 (32 + code)/64, IX0 = 1.2 uA. "
+    sheet.text("Drawn by cells/draw_dac.py, do not edit by hand. I(code) = IX0 (32 + code)/64, IX0 = 0.84 uA. "
                "Cw_* are wiring estimates.", 0, -440, 0.25)
     for index, port in enumerate(PORTS):
         kind = "iopin" if port in ("vdd", "vss") else ("opin" if port in MAIN + ["rep"] else "ipin")
         sheet.lines.append("C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}\n" % (kind, -400 + 20 * index, index, port))
 
     # fixed bias lines
-    sheet.mos("nfet_01v8", "MNR", "vdp", "nbias", "vss", "vss", 4.8, 4, "IX0 = 1.2 uA from iref")
+    sheet.mos("nfet_01v8", "MNR", "vdp", "nbias", "vss", "vss", 3.36, 4, "IX0 = 0.84 uA from iref")
     sheet.mos("pfet_01v8", "MPR", "vdp", "vdp", "vdd", "vdd", FINGER_W * 64 * MAIN_FINGERS, UNIT_L,
               "64 units, sets the unit density", fingers=64 * MAIN_FINGERS)
     sheet.mos("nfet_01v8", "MNC", "vdc", "nbias", "vss", "vss", 4, 4, "1 uA for the cascode line")
@@ -127,7 +127,7 @@ def draw():
     sheet.mos("nfet_01v8", "MNRJ", "vdp", "boost", "vdp_boost", "vss", 2, 0.15,
               "joins the boost diode to the line; 2 um keeps the drop at 4.8 uA under 1 mV")
     sheet.mos("nfet_01v8", "MNRS", "vdp_boost", "boost", "vdp_sink", "vss", 2, 0.15, "opens the boost sink")
-    sheet.mos("nfet_01v8", "MNRB", "vdp_sink", "nbias", "vss", "vss", 19.2, 4, "4.8 uA while boost is high")
+    sheet.mos("nfet_01v8", "MNRB", "vdp_sink", "nbias", "vss", "vss", 13.44, 4, "3.36 uA while boost is high")
     sheet.mos("pfet_01v8", "MPCB", "vdc_boost", "vdc", "vdd", "vdd", 4, 8, "4x the cascode diode")
     sheet.mos("nfet_01v8", "MNCJ", "vdc", "boost", "vdc_boost", "vss", 2, 0.15, "as MNRJ for the cascode line")
     sheet.mos("nfet_01v8", "MNCS", "vdc_boost", "boost", "vdc_sink", "vss", 2, 0.15, "as MNRS")

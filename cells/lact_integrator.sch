@@ -5,7 +5,9 @@ V {}
 S {}
 E {}
 T {lact_integrator  class-AB log-domain lossy integrator} 0 -400 0 0 0.5 0.5 {}
-T {Loop units are nfet_01v8_lvt W=40 L=4, each in its own p-well with bulk at source. Cw_* are wiring estimates.} 0 -340 0 0 0.25 0.25 {}
+T {Loop units are nfet_01v8_lvt W=40 L=4. Every unit whose body is not vss sits in an isolated p-well in deep n-well, and Cwell_* hold the estimated junction of that well.} 0 -340 0 0 0.25 0.25 {}
+T {The IA sinks at inp and inn take the IA of MA back out, so the input diodes carry the class-AB input alone.} 0 -310 0 0 0.25 0.25 {}
+T {Cw_* are wiring estimates.} 0 -280 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -300 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p1 lab=vss}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=inp}
@@ -23,13 +25,14 @@ C {ipin.sym} -300 -40 0 0 {name=p13 lab=iagn}
 C {ipin.sym} -300 -20 0 0 {name=p14 lab=ix}
 C {ipin.sym} -300 0 0 0 {name=p15 lab=ib}
 C {ipin.sym} -300 20 0 0 {name=p16 lab=pbias}
+C {ipin.sym} -300 40 0 0 {name=p17 lab=en}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MINp L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {input diode, Iin + IA} -60 45 0 0 0.15 0.15 {}
+T {input diode, class-AB input only} -60 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MAp L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=iafp}
@@ -57,266 +60,352 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=vdl}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=iagp}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=cp}
-T {charges C with IX + Io} 1140 45 0 0 0.15 0.15 {}
+T {charges C with IX + cross current} 1140 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MXp L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1520 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Io cross sink, class AB} 1440 45 0 0 0.15 0.15 {}
+T {cross sink, class AB} 1440 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MOp L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=ocp}
 C {lab_pin.sym} 20 230 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l27 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {Io output copy} -60 245 0 0 0.15 0.15 {}
+T {output copy} -60 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=MKp L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 170 0 0 {name=l29 sig_type=std_logic lab=odp}
 C {lab_pin.sym} 320 230 0 0 {name=l30 sig_type=std_logic lab=ocp}
-C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=iafp}
+C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=iagn}
 C {lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=ocp}
-T {holds MO drain at the cap level, matching MX} 240 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MPDp1 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {cascode from the far MD gate: MO drain at MX drain + nVT ln((IX+Io)/Io)} 240 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPDp1 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 230 0 0 {name=l33 sig_type=std_logic lab=odp}
-C {lab_pin.sym} 620 170 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 230 0 0 {name=l34 sig_type=std_logic lab=odp}
 C {lab_pin.sym} 580 200 0 0 {name=l35 sig_type=std_logic lab=odp}
 C {lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {output diode, two units; lvt for headroom at ss_cold} 540 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MPDp2 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {output diode, two units; branch of its own above MK} 540 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MPDp2 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 230 0 0 {name=l37 sig_type=std_logic lab=odp}
-C {lab_pin.sym} 920 170 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 170 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 230 0 0 {name=l38 sig_type=std_logic lab=odp}
 C {lab_pin.sym} 880 200 0 0 {name=l39 sig_type=std_logic lab=odp}
 C {lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MPAp L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {output diode, two units; branch of its own above MK} 840 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPAp L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 230 0 0 {name=l41 sig_type=std_logic lab=outpa}
-C {lab_pin.sym} 1220 170 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 170 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 230 0 0 {name=l42 sig_type=std_logic lab=outpa}
 C {lab_pin.sym} 1180 200 0 0 {name=l43 sig_type=std_logic lab=odp}
 C {lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {Io/2 copy} 1140 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=MPBp L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MPBp L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 230 0 0 {name=l45 sig_type=std_logic lab=outpb}
-C {lab_pin.sym} 1520 170 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 170 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 230 0 0 {name=l46 sig_type=std_logic lab=outpb}
 C {lab_pin.sym} 1480 200 0 0 {name=l47 sig_type=std_logic lab=odp}
 C {lab_pin.sym} 1520 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {Io/2 copy} 1440 245 0 0 0.15 0.15 {}
-C {capa.sym} 0 400 0 0 {name=Cw_iafp m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 370 0 0 {name=l49 sig_type=std_logic lab=iafp}
-C {lab_pin.sym} 0 430 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {capa.sym} 300 400 0 0 {name=Cw_iagp m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 370 0 0 {name=l51 sig_type=std_logic lab=iagp}
-C {lab_pin.sym} 300 430 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {capa.sym} 600 400 0 0 {name=Cw_dp m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 370 0 0 {name=l53 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 600 430 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {capa.sym} 900 400 0 0 {name=Cw_ocp m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 370 0 0 {name=l55 sig_type=std_logic lab=ocp}
-C {lab_pin.sym} 900 430 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 400 0 0 {name=Cw_odp m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 370 0 0 {name=l57 sig_type=std_logic lab=odp}
-C {lab_pin.sym} 1200 430 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=MINn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSAP L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 370 0 0 {name=l59 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1520 430 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 400 0 0 {name=l61 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1520 400 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MAn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 400 0 0 {name=l51 sig_type=std_logic lab=ix}
+C {lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {IA sink, copy of the IX diode} -60 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MSXP L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 570 0 0 {name=l63 sig_type=std_logic lab=iafn}
-C {lab_pin.sym} 20 630 0 0 {name=l64 sig_type=std_logic lab=inn}
-C {lab_pin.sym} -20 600 0 0 {name=l65 sig_type=std_logic lab=iafn}
-C {lab_pin.sym} 20 600 0 0 {name=l66 sig_type=std_logic lab=inn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=MBn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 320 370 0 0 {name=l53 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 320 430 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 400 0 0 {name=l55 sig_type=std_logic lab=ix}
+C {lab_pin.sym} 320 400 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {IX sink} 240 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MSBP L=8 W=32.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 570 0 0 {name=l67 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} 320 630 0 0 {name=l68 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 280 600 0 0 {name=l69 sig_type=std_logic lab=iafn}
-C {lab_pin.sym} 320 600 0 0 {name=l70 sig_type=std_logic lab=dn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=MCn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 620 370 0 0 {name=l57 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 620 430 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 400 0 0 {name=l59 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 620 400 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {IA + IB sink, 32.5/16 of the IB diode} 540 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MDSP L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 570 0 0 {name=l71 sig_type=std_logic lab=iagn}
-C {lab_pin.sym} 620 630 0 0 {name=l72 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 580 600 0 0 {name=l73 sig_type=std_logic lab=iagn}
-C {lab_pin.sym} 620 600 0 0 {name=l74 sig_type=std_logic lab=dn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 600 0 0 {name=MDn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 920 370 0 0 {name=l61 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 920 430 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 400 0 0 {name=l63 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 920 400 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {discharges C while en is low} 840 445 0 0 0.15 0.15 {}
+C {capa.sym} 1200 400 0 0 {name=Cwell_inp m=1 value=100f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 1200 370 0 0 {name=l65 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1200 430 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {capa.sym} 1500 400 0 0 {name=Cwell_dp m=1 value=150f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 1500 370 0 0 {name=l67 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1500 430 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {capa.sym} 0 600 0 0 {name=Cwell_cp m=1 value=100f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 0 570 0 0 {name=l69 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 0 630 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {capa.sym} 300 600 0 0 {name=Cwell_ocp m=1 value=100f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 300 570 0 0 {name=l71 sig_type=std_logic lab=ocp}
+C {lab_pin.sym} 300 630 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {capa.sym} 600 600 0 0 {name=Cw_iafp m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 600 570 0 0 {name=l73 sig_type=std_logic lab=iafp}
+C {lab_pin.sym} 600 630 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {capa.sym} 900 600 0 0 {name=Cw_iagp m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 900 570 0 0 {name=l75 sig_type=std_logic lab=iagp}
+C {lab_pin.sym} 900 630 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {capa.sym} 1200 600 0 0 {name=Cw_odp m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1200 570 0 0 {name=l77 sig_type=std_logic lab=odp}
+C {lab_pin.sym} 1200 630 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {capa.sym} 1500 600 0 0 {name=Cw_inp m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1500 570 0 0 {name=l79 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1500 630 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {capa.sym} 0 800 0 0 {name=Cw_cp m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 770 0 0 {name=l81 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 0 830 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 800 0 0 {name=MINn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 570 0 0 {name=l75 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} 920 630 0 0 {name=l76 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 880 600 0 0 {name=l77 sig_type=std_logic lab=iagn}
-C {lab_pin.sym} 920 600 0 0 {name=l78 sig_type=std_logic lab=cn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MXn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 320 770 0 0 {name=l83 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 320 830 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 800 0 0 {name=l85 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 320 800 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {input diode, class-AB input only} 240 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=MAn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 570 0 0 {name=l79 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 1220 630 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=l81 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1220 600 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 600 0 0 {name=MOn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 620 770 0 0 {name=l87 sig_type=std_logic lab=iafn}
+C {lab_pin.sym} 620 830 0 0 {name=l88 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 580 800 0 0 {name=l89 sig_type=std_logic lab=iafn}
+C {lab_pin.sym} 620 800 0 0 {name=l90 sig_type=std_logic lab=inn}
+T {IA diode, loop up} 540 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 800 0 0 {name=MBn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 570 0 0 {name=l83 sig_type=std_logic lab=ocn}
-C {lab_pin.sym} 1520 630 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 600 0 0 {name=l85 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1520 600 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MKn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 920 770 0 0 {name=l91 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 920 830 0 0 {name=l92 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 880 800 0 0 {name=l93 sig_type=std_logic lab=iafn}
+C {lab_pin.sym} 920 800 0 0 {name=l94 sig_type=std_logic lab=dn}
+T {IB follower, loop down} 840 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MCn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 770 0 0 {name=l87 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 20 830 0 0 {name=l88 sig_type=std_logic lab=ocn}
-C {lab_pin.sym} -20 800 0 0 {name=l89 sig_type=std_logic lab=iafn}
-C {lab_pin.sym} 20 800 0 0 {name=l90 sig_type=std_logic lab=ocn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=MPDn1 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1220 770 0 0 {name=l95 sig_type=std_logic lab=iagn}
+C {lab_pin.sym} 1220 830 0 0 {name=l96 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1180 800 0 0 {name=l97 sig_type=std_logic lab=iagn}
+C {lab_pin.sym} 1220 800 0 0 {name=l98 sig_type=std_logic lab=dn}
+T {IA diode, loop up} 1140 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 800 0 0 {name=MDn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 830 0 0 {name=l91 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 320 770 0 0 {name=l92 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 800 0 0 {name=l93 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 320 800 0 0 {name=l94 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MPDn2 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1520 770 0 0 {name=l99 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 1520 830 0 0 {name=l100 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1480 800 0 0 {name=l101 sig_type=std_logic lab=iagn}
+C {lab_pin.sym} 1520 800 0 0 {name=l102 sig_type=std_logic lab=cn}
+T {charges C with IX + cross current} 1440 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MXn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 830 0 0 {name=l95 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 620 770 0 0 {name=l96 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 800 0 0 {name=l97 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 620 800 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 800 0 0 {name=MPAn L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 20 970 0 0 {name=l103 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 20 1030 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1000 0 0 {name=l105 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 20 1000 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {cross sink, class AB} -60 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MOn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 830 0 0 {name=l99 sig_type=std_logic lab=outna}
-C {lab_pin.sym} 920 770 0 0 {name=l100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 800 0 0 {name=l101 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 920 800 0 0 {name=l102 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MPBn L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 320 970 0 0 {name=l107 sig_type=std_logic lab=ocn}
+C {lab_pin.sym} 320 1030 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1000 0 0 {name=l109 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 320 1000 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {output copy} 240 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MKn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 830 0 0 {name=l103 sig_type=std_logic lab=outnb}
-C {lab_pin.sym} 1220 770 0 0 {name=l104 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 800 0 0 {name=l105 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 1220 800 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {capa.sym} 1500 800 0 0 {name=Cw_iafn m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 770 0 0 {name=l107 sig_type=std_logic lab=iafn}
-C {lab_pin.sym} 1500 830 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {capa.sym} 0 1000 0 0 {name=Cw_iagn m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 970 0 0 {name=l109 sig_type=std_logic lab=iagn}
-C {lab_pin.sym} 0 1030 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {capa.sym} 300 1000 0 0 {name=Cw_dn m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 970 0 0 {name=l111 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 300 1030 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {capa.sym} 600 1000 0 0 {name=Cw_ocn m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 970 0 0 {name=l113 sig_type=std_logic lab=ocn}
-C {lab_pin.sym} 600 1030 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {capa.sym} 900 1000 0 0 {name=Cw_odn m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 970 0 0 {name=l115 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 900 1030 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 1000 0 0 {name=Cw_inp m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 970 0 0 {name=l117 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1200 1030 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 1000 0 0 {name=Cw_inn m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 970 0 0 {name=l119 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1500 1030 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {capa.sym} 0 1200 0 0 {name=Cw_cp m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1170 0 0 {name=l121 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 0 1230 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {capa.sym} 300 1200 0 0 {name=Cw_cn m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 1170 0 0 {name=l123 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 300 1230 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MSXD L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 970 0 0 {name=l111 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 620 1030 0 0 {name=l112 sig_type=std_logic lab=ocn}
+C {lab_pin.sym} 580 1000 0 0 {name=l113 sig_type=std_logic lab=iagp}
+C {lab_pin.sym} 620 1000 0 0 {name=l114 sig_type=std_logic lab=ocn}
+T {cascode from the far MD gate: MO drain at MX drain + nVT ln((IX+Io)/Io)} 540 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MPDn1 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 1170 0 0 {name=l125 sig_type=std_logic lab=ix}
-C {lab_pin.sym} 620 1230 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 1200 0 0 {name=l127 sig_type=std_logic lab=ix}
-C {lab_pin.sym} 620 1200 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {IX diode, long L so CLM matches the sinks} 540 1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MSXP L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 920 970 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1030 0 0 {name=l116 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 880 1000 0 0 {name=l117 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 920 1000 0 0 {name=l118 sig_type=std_logic lab=vdd}
+T {output diode, two units; branch of its own above MK} 840 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPDn2 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1170 0 0 {name=l129 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 920 1230 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 1200 0 0 {name=l131 sig_type=std_logic lab=ix}
-C {lab_pin.sym} 920 1200 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {IX sink, sets the pole} 840 1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MSXN L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1220 970 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1030 0 0 {name=l120 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 1180 1000 0 0 {name=l121 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 1220 1000 0 0 {name=l122 sig_type=std_logic lab=vdd}
+T {output diode, two units; branch of its own above MK} 1140 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=MPAn L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 1170 0 0 {name=l133 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1220 1230 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 1200 0 0 {name=l135 sig_type=std_logic lab=ix}
-C {lab_pin.sym} 1220 1200 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MSBD L=8 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1520 970 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1030 0 0 {name=l124 sig_type=std_logic lab=outna}
+C {lab_pin.sym} 1480 1000 0 0 {name=l125 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 1520 1000 0 0 {name=l126 sig_type=std_logic lab=vdd}
+T {Io/2 copy} 1440 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPBn L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 1170 0 0 {name=l137 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1520 1230 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 1200 0 0 {name=l139 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1520 1200 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {IB diode} 1440 1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MSBP L=8 W=33.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 20 1170 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1230 0 0 {name=l128 sig_type=std_logic lab=outnb}
+C {lab_pin.sym} -20 1200 0 0 {name=l129 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 20 1200 0 0 {name=l130 sig_type=std_logic lab=vdd}
+T {Io/2 copy} -60 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MSAN L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1370 0 0 {name=l141 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 20 1430 0 0 {name=l142 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 1400 0 0 {name=l143 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 1400 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {IA + IB sink: 33.9/16 sets IB = 1.12 IA, trimming the gain for the slope rise with current} -60 1445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=MSBN L=8 W=33.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 320 1170 0 0 {name=l131 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 320 1230 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1200 0 0 {name=l133 sig_type=std_logic lab=ix}
+C {lab_pin.sym} 320 1200 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {IA sink, copy of the IX diode} 240 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MSXN L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 1370 0 0 {name=l145 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 320 1430 0 0 {name=l146 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 1400 0 0 {name=l147 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 320 1400 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MPS L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 620 1170 0 0 {name=l135 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 620 1230 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 1200 0 0 {name=l137 sig_type=std_logic lab=ix}
+C {lab_pin.sym} 620 1200 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {IX sink} 540 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MSBN L=8 W=32.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 1430 0 0 {name=l149 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 620 1370 0 0 {name=l150 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 1400 0 0 {name=l151 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 620 1400 0 0 {name=l152 sig_type=std_logic lab=vdd}
-T {1 uA for the level stack, the bias diode's own size} 540 1445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1400 0 0 {name=MS1 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 920 1170 0 0 {name=l139 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 920 1230 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1200 0 0 {name=l141 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 920 1200 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {IA + IB sink, 32.5/16 of the IB diode} 840 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MDSN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1370 0 0 {name=l153 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 920 1430 0 0 {name=l154 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 1400 0 0 {name=l155 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 920 1400 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {three units set vdl near the diodes' Vds} 840 1445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=MS2 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1220 1170 0 0 {name=l143 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1220 1230 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 1200 0 0 {name=l145 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1220 1200 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {discharges C while en is low} 1140 1245 0 0 0.15 0.15 {}
+C {capa.sym} 1500 1200 0 0 {name=Cwell_inn m=1 value=100f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 1500 1170 0 0 {name=l147 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1500 1230 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {capa.sym} 0 1400 0 0 {name=Cwell_dn m=1 value=150f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 0 1370 0 0 {name=l149 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 0 1430 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {capa.sym} 300 1400 0 0 {name=Cwell_cn m=1 value=100f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 300 1370 0 0 {name=l151 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 300 1430 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {capa.sym} 600 1400 0 0 {name=Cwell_ocn m=1 value=100f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 600 1370 0 0 {name=l153 sig_type=std_logic lab=ocn}
+C {lab_pin.sym} 600 1430 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {capa.sym} 900 1400 0 0 {name=Cw_iafn m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 900 1370 0 0 {name=l155 sig_type=std_logic lab=iafn}
+C {lab_pin.sym} 900 1430 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {capa.sym} 1200 1400 0 0 {name=Cw_iagn m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1200 1370 0 0 {name=l157 sig_type=std_logic lab=iagn}
+C {lab_pin.sym} 1200 1430 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {capa.sym} 1500 1400 0 0 {name=Cw_odn m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1500 1370 0 0 {name=l159 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 1500 1430 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {capa.sym} 0 1600 0 0 {name=Cw_inn m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 1570 0 0 {name=l161 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 0 1630 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {capa.sym} 300 1600 0 0 {name=Cw_cn m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 300 1570 0 0 {name=l163 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 300 1630 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=MSXD L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 1370 0 0 {name=l157 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1220 1430 0 0 {name=l158 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1180 1400 0 0 {name=l159 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1220 1400 0 0 {name=l160 sig_type=std_logic lab=s1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1400 0 0 {name=MS3 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 620 1570 0 0 {name=l165 sig_type=std_logic lab=ix}
+C {lab_pin.sym} 620 1630 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 1600 0 0 {name=l167 sig_type=std_logic lab=ix}
+C {lab_pin.sym} 620 1600 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {IX diode} 540 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MSBD L=8 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1520 1370 0 0 {name=l161 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1520 1430 0 0 {name=l162 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1480 1400 0 0 {name=l163 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1520 1400 0 0 {name=l164 sig_type=std_logic lab=s2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1600 0 0 {name=MSF1 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 920 1570 0 0 {name=l169 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 920 1630 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1600 0 0 {name=l171 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 920 1600 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {IB diode} 840 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MPS L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1570 0 0 {name=l165 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1630 0 0 {name=l166 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} -20 1600 0 0 {name=l167 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 20 1600 0 0 {name=l168 sig_type=std_logic lab=vdl}
-T {four follower units: vdl near two loop Vgs, so MB and MD see the diodes' Vds} -60 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1600 0 0 {name=MSF2 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1220 1570 0 0 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1630 0 0 {name=l174 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1180 1600 0 0 {name=l175 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1220 1600 0 0 {name=l176 sig_type=std_logic lab=vdd}
+T {1 uA into the level stack} 1140 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=MS1 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 1570 0 0 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 1630 0 0 {name=l170 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} 280 1600 0 0 {name=l171 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 320 1600 0 0 {name=l172 sig_type=std_logic lab=vdl}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1600 0 0 {name=MSF3 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1520 1570 0 0 {name=l177 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1520 1630 0 0 {name=l178 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 1600 0 0 {name=l179 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1520 1600 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {level stack} 1440 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MS2 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 1570 0 0 {name=l173 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1630 0 0 {name=l174 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} 580 1600 0 0 {name=l175 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 620 1600 0 0 {name=l176 sig_type=std_logic lab=vdl}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1600 0 0 {name=MSF4 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 20 1770 0 0 {name=l181 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 20 1830 0 0 {name=l182 sig_type=std_logic lab=s1}
+C {lab_pin.sym} -20 1800 0 0 {name=l183 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 20 1800 0 0 {name=l184 sig_type=std_logic lab=s1}
+T {level stack} -60 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1800 0 0 {name=MS3 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1570 0 0 {name=l177 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 1630 0 0 {name=l178 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} 880 1600 0 0 {name=l179 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 920 1600 0 0 {name=l180 sig_type=std_logic lab=vdl}
-C {capa.sym} 1200 1600 0 0 {name=Cw_vdl m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1570 0 0 {name=l181 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} 1200 1630 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 1600 0 0 {name=Cw_ix m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 1570 0 0 {name=l183 sig_type=std_logic lab=ix}
-C {lab_pin.sym} 1500 1630 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {capa.sym} 0 1800 0 0 {name=Cw_ib m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1770 0 0 {name=l185 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 0 1830 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1770 0 0 {name=l185 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 320 1830 0 0 {name=l186 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 280 1800 0 0 {name=l187 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 320 1800 0 0 {name=l188 sig_type=std_logic lab=s2}
+T {level stack} 240 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1800 0 0 {name=MSF1 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 1770 0 0 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1830 0 0 {name=l190 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 580 1800 0 0 {name=l191 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 620 1800 0 0 {name=l192 sig_type=std_logic lab=vdl}
+T {four follower units: vdl near two loop Vgs} 540 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1800 0 0 {name=MSF2 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 1770 0 0 {name=l193 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1830 0 0 {name=l194 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 880 1800 0 0 {name=l195 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 920 1800 0 0 {name=l196 sig_type=std_logic lab=vdl}
+T {follower unit} 840 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=MSF3 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 1770 0 0 {name=l197 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1830 0 0 {name=l198 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 1180 1800 0 0 {name=l199 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1220 1800 0 0 {name=l200 sig_type=std_logic lab=vdl}
+T {follower unit} 1140 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1800 0 0 {name=MSF4 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 1770 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1830 0 0 {name=l202 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 1480 1800 0 0 {name=l203 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1520 1800 0 0 {name=l204 sig_type=std_logic lab=vdl}
+T {follower unit} 1440 1845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MENP L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1970 0 0 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2030 0 0 {name=l206 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -20 2000 0 0 {name=l207 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 2000 0 0 {name=l208 sig_type=std_logic lab=vdd}
+T {en inverter} -60 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=MENN L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 1970 0 0 {name=l209 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 320 2030 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 2000 0 0 {name=l211 sig_type=std_logic lab=en}
+C {lab_pin.sym} 320 2000 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {en inverter} 240 2045 0 0 0.15 0.15 {}
+C {capa.sym} 600 2000 0 0 {name=Cwell_s1 m=1 value=50f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 600 1970 0 0 {name=l213 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 600 2030 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {capa.sym} 900 2000 0 0 {name=Cwell_s2 m=1 value=50f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 900 1970 0 0 {name=l215 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 900 2030 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {capa.sym} 1200 2000 0 0 {name=Cwell_vdl m=1 value=400f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 1200 1970 0 0 {name=l217 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 1200 2030 0 0 {name=l218 sig_type=std_logic lab=vss}
+C {capa.sym} 1500 2000 0 0 {name=Cw_vdl m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1500 1970 0 0 {name=l219 sig_type=std_logic lab=vdl}
+C {lab_pin.sym} 1500 2030 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {capa.sym} 0 2200 0 0 {name=Cw_ix m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 2170 0 0 {name=l221 sig_type=std_logic lab=ix}
+C {lab_pin.sym} 0 2230 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {capa.sym} 300 2200 0 0 {name=Cw_ib m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 300 2170 0 0 {name=l223 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 300 2230 0 0 {name=l224 sig_type=std_logic lab=vss}
+C {capa.sym} 600 2200 0 0 {name=Cw_enb m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 600 2170 0 0 {name=l225 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 600 2230 0 0 {name=l226 sig_type=std_logic lab=vss}

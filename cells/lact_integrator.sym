@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 340 {}
-L 4 80 340 -80 340 {}
-L 4 -80 340 -80 -20 {}
+L 4 80 -20 80 380 {}
+L 4 80 380 -80 380 {}
+L 4 -80 380 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -5 0 0 0.15 0.15 {}
@@ -62,5 +62,8 @@ T {ib} -75 295 0 0 0.15 0.15 {}
 B 5 -102.5 317.5 -97.5 322.5 {name=pbias dir=in}
 L 4 -100 320 -80 320 {}
 T {pbias} -75 315 0 0 0.15 0.15 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=en dir=in}
+L 4 -100 340 -80 340 {}
+T {en} -75 335 0 0 0.15 0.15 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 85 -35 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
+L 4 80 -20 80 160 {}
+L 4 80 160 -80 160 {}
+L 4 -80 160 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -5 0 0 0.15 0.15 {}

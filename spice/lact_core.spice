@@ -25,14 +25,15 @@ xdac   vdd vss nbias boost b0 b1 b2 b3 b4 b5 b0b b1b b2b b3b b4b b5b
 * ----------------------------------------------------------------------------
 * Signal path
 * ----------------------------------------------------------------------------
-xrgcp  vdd vss inp vcm a1p ampp ampp nbias pbias  lact_rgc
-xrgcn  vdd vss inn vcm a1n ampn ampn nbias pbias  lact_rgc
+xrgcp  vdd vss inp vcm rp ampp ampp nbias pbias  lact_rgc
+xrgcn  vdd vss inn vcm sn ampn ampn nbias pbias  lact_rgc
+xsplit vdd vss rp sn a1n a1p nbias  lact_split
 
 * int1 halves drive int2 together; int2 halves split between the outputs
 xint1  vdd vss a1p a1n e1p e1n a2p a2p a2n a2n
-+      o1fp o1gp o1fn o1gn o1x o1b pbias  lact_integrator
++      o1fp o1gp o1fn o1gn o1x o1b pbias en  lact_integrator
 xint2  vdd vss a2p a2n e2p e2n outn sinkp outp sinkn
-+      o2fp o2gp o2fn o2gn o2x o2b pbias  lact_integrator
++      o2fp o2gp o2fn o2gn o2x o2b pbias en  lact_integrator
 xout   vdd vss sinkp sinkn outp outn vcm  lact_output
 xcaps  e1p e1n e2p e2n ramp vss  lact_caps
 

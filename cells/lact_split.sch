@@ -1,0 +1,112 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lact_split  class-AB split of the two input-stage currents} 0 -400 0 0 0.5 0.5 {}
+T {The p side's common-gate current is mirrored into sn, where the n side's common-gate device sinks its own, so the difference of the two is injected at sn.} 0 -340 0 0 0.25 0.25 {}
+T {MD carries Ip and the follower MF carries In. Vsg(Ip) + Vsg(In) = 2 Vsg(Iq) from the MH stack, so Ip In = Iq^2 and Ip - In is the injected difference.} 0 -310 0 0 0.25 0.25 {}
+T {Every split device is the same pfet_01v8_lvt, MF, MDK and MH2 each with its n-well at its source. Cw_* are wiring estimates.} 0 -280 0 0 0.25 0.25 {}
+C {iopin.sym} -300 -300 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -300 -280 0 0 {name=p1 lab=vss}
+C {ipin.sym} -300 -260 0 0 {name=p2 lab=rp}
+C {iopin.sym} -300 -240 0 0 {name=p3 lab=sn}
+C {opin.sym} -300 -220 0 0 {name=p4 lab=outp}
+C {opin.sym} -300 -200 0 0 {name=p5 lab=outn}
+C {ipin.sym} -300 -180 0 0 {name=p6 lab=nbias}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MRD L=9 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=rp}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {p-side mirror diode at Ik, lvt for headroom} -60 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MRC L=9 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {1:1 copy into sn} 240 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MD L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 30 0 0 {name=l10 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {split diode, carries Ip} 540 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MDC L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 30 0 0 {name=l14 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 880 0 0 0 {name=l15 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {Ip copy to integrator 1} 840 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MDK L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1220 30 0 0 {name=l18 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=cascode}
+T {cascode from vh: MDC drain near sn at idle, so the copy matches MD} 1140 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MF L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1520 30 0 0 {name=l22 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1480 0 0 0 {name=l23 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=sn}
+T {split follower, carries In} 1440 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MH1 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 230 0 0 {name=l26 sig_type=std_logic lab=h}
+C {lab_pin.sym} -20 200 0 0 {name=l27 sig_type=std_logic lab=h}
+C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {level at Iq, matches MD} -60 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MH2 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 170 0 0 {name=l29 sig_type=std_logic lab=h}
+C {lab_pin.sym} 320 230 0 0 {name=l30 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=h}
+T {level at Iq, matches MF} 240 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MQ1 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 170 0 0 {name=l33 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 620 230 0 0 {name=l34 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 580 200 0 0 {name=l35 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {Iq = 1/3 uA, 3 in series like the nbias diode} 540 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MQ2 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 170 0 0 {name=l37 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 920 230 0 0 {name=l38 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 880 200 0 0 {name=l39 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {Iq stack} 840 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MQ3 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 170 0 0 {name=l41 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 1220 230 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 200 0 0 {name=l43 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {Iq stack} 1140 245 0 0 0.15 0.15 {}
+C {capa.sym} 1500 200 0 0 {name=Cw_sn m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1500 170 0 0 {name=l45 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1500 230 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {capa.sym} 0 400 0 0 {name=Cw_rp m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 370 0 0 {name=l47 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 0 430 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {capa.sym} 300 400 0 0 {name=Cw_vh m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 300 370 0 0 {name=l49 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 300 430 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {capa.sym} 600 400 0 0 {name=Cw_h m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 600 370 0 0 {name=l51 sig_type=std_logic lab=h}
+C {lab_pin.sym} 600 430 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {capa.sym} 900 400 0 0 {name=Cw_outp m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 900 370 0 0 {name=l53 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 900 430 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {capa.sym} 1200 400 0 0 {name=Cw_outn m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1200 370 0 0 {name=l55 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1200 430 0 0 {name=l56 sig_type=std_logic lab=vss}
