@@ -20,8 +20,8 @@ REFERENCE_W = 4 * IX0  # nbias mirrors 1 uA per 4 um at L = 4
 FINGER_W   = 0.5     # every DAC device is fingers of 0.5/4, one model bin
 UNIT_L     = 4
 MAIN_FINGERS = 2     # a main unit, IX0/64, is two fingers
-REPLICA_L  = 4.21    # a replica unit is one finger of this length, so the copy ratio
-                     # is near 0.5 x 4/4.21 at every code; this is the centring trim
+REPLICA_L  = 5.1     # a replica unit is a main unit drawn this long, so the copy ratio
+                     # is near 4/5.1 at every code; this is the centring trim
 CASCODE_L  = 1
 SWITCH_W   = 0.42
 SWITCH_L   = 0.15
@@ -76,16 +76,13 @@ class Sheet:
         self.label(x, y + 30, "vss")
 
 
-def group(sheet, prefix, fingers, output, bit, first, series=1, unit_l=UNIT_L):
+def group(sheet, prefix, fingers, output, bit, first, unit_l=UNIT_L):
     width = round(FINGER_W * fingers, 4)
-    top = "vdd"
-    for level in range(series):
-        node = "%s_s%d" % (prefix, level) if level < series - 1 else "%s_c" % prefix
-        sheet.mos("pfet_01v8", "M%s_%d" % (prefix, level), node, "vdp", top, "vdd", width, unit_l,
-                  "%d fingers on the fixed line" % fingers if first else None, fingers=fingers)
-        top = node
+    source = "%s_c" % prefix
+    sheet.mos("pfet_01v8", "M%s_0" % prefix, source, "vdp", "vdd", "vdd", width, unit_l,
+              "%d fingers on the fixed line" % fingers if first else None, fingers=fingers)
     drain = output if bit is None else "%s_k" % prefix
-    sheet.mos("pfet_01v8", "M%s_k" % prefix, drain, "vdc", top, "vdd", width, CASCODE_L,
+    sheet.mos("pfet_01v8", "M%s_k" % prefix, drain, "vdc", source, "vdd", width, CASCODE_L,
               "cascode, same fingers" if first else None, fingers=fingers)
     if bit is not None:
         sheet.mos("pfet_01v8", "M%s_o" % prefix, output, "b%db" % bit, drain, "vdd", SWITCH_W, SWITCH_L,
@@ -95,14 +92,13 @@ def group(sheet, prefix, fingers, output, bit, first, series=1, unit_l=UNIT_L):
 
 
 def output(sheet, name, replica=False):
-    per_unit = 1 if replica else MAIN_FINGERS
+    per_unit = MAIN_FINGERS
     unit_l = REPLICA_L if replica else UNIT_L
     first = name in ("o1fp", "rep")
     group(sheet, name + "f", 32 * per_unit, name, None, first, unit_l=unit_l)
-    # Two fingers in series add about half a unit, so the search rounds
-    # instead of truncating.
+    # One finger adds half a unit, so the search rounds instead of truncating
     if replica:
-        group(sheet, name + "h", 1, name, None, True, series=2, unit_l=unit_l)
+        group(sheet, name + "h", 1, name, None, True, unit_l=unit_l)
     for bit, weight in enumerate(WEIGHTS):
         group(sheet, "%s%d" % (name, bit), weight * per_unit, name, bit, first and bit == 0, unit_l=unit_l)
     sheet.wire(name, "10f")
@@ -153,6 +149,14 @@ def draw():
     sheet.mos("nfet_01v8", "MNRO", "vdp_sink", "enb", "vss", "vss", 0.42, 0.5, "sink nodes to vss in power-down")
     sheet.mos("nfet_01v8", "MNCO", "vdc_sink", "enb", "vss", "vss", 0.42, 0.5)
     sheet.mos("nfet_01v8", "MNDO", "dump", "enb", "vss", "vss", 0.42, 0.5, "dump to vss in power-down")
+    # The integrators' diodes on the outputs hold their gates for tens of us
+    # after a sleep, and their loops then draw 1/t current through the
+    # capacitor discharge switches. The outputs are therefore pulled to vss.
+    for index, name in enumerate(MAIN):
+        sheet.mos("nfet_01v8", "MNO%d" % index, name, "enb", "vss", "vss", 0.42, 0.5,
+                  "output to vss in power-down, off leakage under 0.1 nA" if index == 0 else None)
+    # The replica output floats once vdc jumps to vdd, and was seen at 2.05 V
+    sheet.mos("pfet_01v8", "MPREPO", "rep", "en", "vdd", "vdd", 0.42, 0.5, "replica output to vdd in power-down")
     for net, value in (("vdp", "50f"), ("vdc", "50f"), ("dump", "30f"), ("enb", "5f")):
         sheet.wire(net, value)
 

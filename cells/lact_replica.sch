@@ -40,3 +40,10 @@ C {lab_pin.sym} 500 30 0 0 {name=l18 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 460 0 0 0 {name=l19 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 500 0 0 0 {name=l20 sig_type=std_logic lab=iin}
 T {pfet_01v8 W=1 L=0.15 drops a few mV at the copy current.} 480 80 0 0 0.22 0.22 {}
+T {The steering pfets sit in n-wells of their own on steer and iin. Cwell_* estimate those wells' junctions to the substrate until the cell is drawn.} 0 140 0 0 0.22 0.22 {}
+C {capa.sym} 640 0 0 0 {name=Cwell_steer m=1 value=10f footprint=1206 device="n-well estimate"}
+C {lab_pin.sym} 640 -30 0 0 {name=l21 lab=steer}
+C {lab_pin.sym} 640 30 0 0 {name=l22 lab=vss}
+C {capa.sym} 760 0 0 0 {name=Cwell_iin m=1 value=5f footprint=1206 device="n-well estimate"}
+C {lab_pin.sym} 760 -30 0 0 {name=l23 lab=iin}
+C {lab_pin.sym} 760 30 0 0 {name=l24 lab=vss}
