@@ -55,26 +55,12 @@ C {lab_pin.sym} 540 200 0 0 {name=l26 lab=outp}
 C {lab_pin.sym} 580 230 2 0 {name=l27 lab=vss}
 C {lab_pin.sym} 580 200 2 0 {name=l28 lab=vss}
 T {Bleeds of 10 units W=2 L=8 per side against a 2-unit diode fed 0.25 uA take 1.2 uA of the 1.5 uA.} 0 320 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M8 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 430 2 0 {name=l29 lab=b1}
+T {M8 W=4 L=15.5 is one device in place of a four-unit stack, so no stack node floats above vdd in power-down. Its length matches the stack's gain at tt.} 0 340 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M8 L=15.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 430 2 0 {name=l29 lab=bd}
 C {lab_pin.sym} -20 400 0 0 {name=l30 lab=pb}
 C {lab_pin.sym} 20 370 2 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 20 400 2 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M9 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 510 2 0 {name=l33 lab=b2}
-C {lab_pin.sym} -20 480 0 0 {name=l34 lab=pb}
-C {lab_pin.sym} 20 450 2 0 {name=l35 lab=b1}
-C {lab_pin.sym} 20 480 2 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=M10 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 590 2 0 {name=l37 lab=b3}
-C {lab_pin.sym} -20 560 0 0 {name=l38 lab=pb}
-C {lab_pin.sym} 20 530 2 0 {name=l39 lab=b2}
-C {lab_pin.sym} 20 560 2 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=M11 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 670 2 0 {name=l41 lab=bd}
-C {lab_pin.sym} -20 640 0 0 {name=l42 lab=pb}
-C {lab_pin.sym} 20 610 2 0 {name=l43 lab=b3}
-C {lab_pin.sym} 20 640 2 0 {name=l44 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 160 400 0 0 {name=M12 L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 180 370 2 0 {name=l45 lab=bd}
 C {lab_pin.sym} 140 400 0 0 {name=l46 lab=bd}
