@@ -17,11 +17,12 @@ HERE = Path(__file__).resolve().parent
 # ----------------------------------------------------------------------------
 IX0        = 0.84    # uA, full-scale reference of every output
 REFERENCE_W = 4 * IX0  # nbias mirrors 1 uA per 4 um at L = 4
+LINE_GAIN  = 4       # each line runs at this multiple of its unit density
 FINGER_W   = 0.5     # every DAC device is fingers of 0.5/4, one model bin
 UNIT_L     = 4
 MAIN_FINGERS = 2     # a main unit, IX0/64, is two fingers
-REPLICA_L  = 5.1     # a replica unit is a main unit drawn this long, so the copy ratio
-                     # is near 4/5.1 at every code; this is the centring trim
+REPLICA_L  = 4.85    # a replica unit is a main unit drawn this long, so the copy ratio
+                     # is near 4/4.85 at every code; this is the centring trim
 CASCODE_L  = 1
 SWITCH_W   = 0.42
 SWITCH_L   = 0.15
@@ -116,23 +117,28 @@ def draw():
         sheet.lines.append("C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}\n" % (kind, -400 + 20 * index, index, port))
 
     # fixed bias lines
-    sheet.mos("nfet_01v8", "MNR", "vdp", "nbias", "vss", "vss", REFERENCE_W, 4, "IX0 = %g uA from iref" % IX0)
-    sheet.mos("pfet_01v8", "MPR", "vdp", "vdp", "vdd", "vdd", FINGER_W * 64 * MAIN_FINGERS, UNIT_L,
-              "64 units, sets the unit density", fingers=64 * MAIN_FINGERS)
-    sheet.mos("nfet_01v8", "MNC", "vdc", "nbias", "vss", "vss", 2, 4, "0.5 uA for the cascode line")
-    sheet.mos("pfet_01v8", "MPC", "vdc", "vdc", "vdd", "vdd", 2, 8,
-              "W/L = 1/4 leaves vdc high enough for the replica cascodes at ss_cold")
-    # Boost: during the bias wait a diode of four times the width joins each
-    # line with four times the current, so the line slews fast and keeps its
-    # voltage when the boost ends.
+    # The units of the bits that are off stop when the code is held, which
+    # kicks both lines. Four times the diode current brings the lines back
+    # within the six settling cycles before ready.
+    sheet.mos("nfet_01v8", "MNR", "vdp", "nbias", "vss", "vss", LINE_GAIN * REFERENCE_W, 4,
+              "%g uA, %d x IX0 from iref" % (LINE_GAIN * IX0, LINE_GAIN))
+    sheet.mos("pfet_01v8", "MPR", "vdp", "vdp", "vdd", "vdd", FINGER_W * 64 * MAIN_FINGERS * LINE_GAIN, UNIT_L,
+              "%d x 64 units, sets the unit density" % LINE_GAIN, fingers=64 * MAIN_FINGERS * LINE_GAIN)
+    sheet.mos("nfet_01v8", "MNC", "vdc", "nbias", "vss", "vss", 2 * LINE_GAIN, 4,
+              "%g uA for the cascode line" % (0.5 * LINE_GAIN))
+    sheet.mos("pfet_01v8", "MPC", "vdc", "vdc", "vdd", "vdd", 2 * LINE_GAIN, 8,
+              "density of W/L = 1/4 at 0.5 uA leaves vdc high enough for the replica cascodes at ss_cold")
+    # Boost: during the bias wait a second diode joins each line with its own
+    # sink at the same density, so the line slews fast and keeps its voltage
+    # when the boost ends.
     sheet.mos("pfet_01v8", "MPRB", "vdp_boost", "vdp", "vdd", "vdd", FINGER_W * 256 * MAIN_FINGERS, UNIT_L,
-              "4x the reference diode, same density", fingers=256 * MAIN_FINGERS)
+              "256 units, same density", fingers=256 * MAIN_FINGERS)
     sheet.mos("nfet_01v8", "MNRJ", "vdp", "boost", "vdp_boost", "vss", 2, 0.15,
               "joins the boost diode to the line; 2 um keeps the drop at 4.8 uA under 1 mV")
     sheet.mos("nfet_01v8", "MNRS", "vdp_boost", "boost", "vdp_sink", "vss", 2, 0.15, "opens the boost sink")
     sheet.mos("nfet_01v8", "MNRB", "vdp_sink", "nbias", "vss", "vss", 4 * REFERENCE_W, 4,
               "%g uA while boost is high" % (4 * IX0))
-    sheet.mos("pfet_01v8", "MPCB", "vdc_boost", "vdc", "vdd", "vdd", 8, 8, "4x the cascode diode")
+    sheet.mos("pfet_01v8", "MPCB", "vdc_boost", "vdc", "vdd", "vdd", 8, 8, "same density as MPC")
     sheet.mos("nfet_01v8", "MNCJ", "vdc", "boost", "vdc_boost", "vss", 2, 0.15, "as MNRJ for the cascode line")
     sheet.mos("nfet_01v8", "MNCS", "vdc_boost", "boost", "vdc_sink", "vss", 2, 0.15, "as MNRS")
     sheet.mos("nfet_01v8", "MNCB", "vdc_sink", "nbias", "vss", "vss", 8, 4, "2 uA while boost is high")
@@ -154,8 +160,9 @@ def draw():
     # capacitor discharge switches. The outputs are therefore pulled to vss.
     for index, name in enumerate(MAIN):
         sheet.mos("nfet_01v8", "MNO%d" % index, name, "enb", "vss", "vss", 0.42, 0.5,
-                  "output to vss in power-down, off leakage under 0.1 nA" if index == 0 else None)
-    # The replica output floats once vdc jumps to vdd, and was seen at 2.05 V
+                  "output to vss in power-down, L = 0.5 for low off leakage" if index == 0 else None)
+    # Without a pull-up the replica output floats in power-down and is kicked
+    # above vdd when vdc rises.
     sheet.mos("pfet_01v8", "MPREPO", "rep", "en", "vdd", "vdd", 0.42, 0.5, "replica output to vdd in power-down")
     for net, value in (("vdp", "50f"), ("vdc", "50f"), ("dump", "30f"), ("enb", "5f")):
         sheet.wire(net, value)
