@@ -15,18 +15,20 @@ HERE = Path(__file__).resolve().parent
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
-IX0        = 0.84    # uA, full-scale reference of every output
-REFERENCE_W = 4 * IX0  # nbias mirrors 1 uA per 4 um at L = 4
-LINE_GAIN  = 4       # each line runs at this multiple of its unit density
-FINGER_W   = 0.5     # every DAC device is fingers of 0.5/4, one model bin
-UNIT_L     = 4
-MAIN_FINGERS = 2     # a main unit, IX0/64, is two fingers
-REPLICA_L  = 4.85    # a replica unit is a main unit drawn this long, so the copy ratio
-                     # is near 4/4.85 at every code; this is the centring trim
-CASCODE_L  = 1
-SWITCH_W   = 0.42
-SWITCH_L   = 0.15
-WEIGHTS    = [1, 2, 4, 8, 16, 32]
+IX0             = 0.84     # uA, full-scale reference of every output
+REFERENCE_W     = 4 * IX0  # nbias mirrors 1 uA per 4 um at L = 4
+LINE_GAIN       = 4        # each line diode runs at this multiple of IX0
+FINGER_W        = 0.5      # every DAC device is fingers of 0.5/4, one model bin
+UNIT_L          = 4
+MAIN_FINGERS    = 4        # a main unit, IX0/64, is four fingers
+REPLICA_FINGERS = 3        # a replica unit is three fingers, so the copy ratio is 3/4
+CASCODE_L       = 1
+SWITCH_W        = 0.42
+SWITCH_L        = 0.15
+WEIGHTS         = [1, 2, 4, 8, 16, 32]
+
+# The replica keeps the unit finger. A longer or stacked replica finger was
+# tried and its copy ratio moved by 3 to 13% between ss_cold and ff_hot.
 
 MAIN = ["o1fp", "o1gp", "o1fn", "o1gn", "o1x", "o1b",
         "o2fp", "o2gp", "o2fn", "o2gn", "o2x", "o2b"]
@@ -77,11 +79,15 @@ class Sheet:
         self.label(x, y + 30, "vss")
 
 
-def group(sheet, prefix, fingers, output, bit, first, unit_l=UNIT_L):
+def group(sheet, prefix, fingers, output, bit, first, series=1):
     width = round(FINGER_W * fingers, 4)
-    source = "%s_c" % prefix
-    sheet.mos("pfet_01v8", "M%s_0" % prefix, source, "vdp", "vdd", "vdd", width, unit_l,
-              "%d fingers on the fixed line" % fingers if first else None, fingers=fingers)
+    top = "vdd"
+    for level in range(series):
+        node = "%s_s%d" % (prefix, level) if level < series - 1 else "%s_c" % prefix
+        sheet.mos("pfet_01v8", "M%s_%d" % (prefix, level), node, "vdp", top, "vdd", width, UNIT_L,
+                  "%d fingers on the fixed line" % fingers if first else None, fingers=fingers)
+        top = node
+    source = top
     drain = output if bit is None else "%s_k" % prefix
     sheet.mos("pfet_01v8", "M%s_k" % prefix, drain, "vdc", source, "vdd", width, CASCODE_L,
               "cascode, same fingers" if first else None, fingers=fingers)
@@ -93,15 +99,15 @@ def group(sheet, prefix, fingers, output, bit, first, unit_l=UNIT_L):
 
 
 def output(sheet, name, replica=False):
-    per_unit = MAIN_FINGERS
-    unit_l = REPLICA_L if replica else UNIT_L
+    per_unit = REPLICA_FINGERS if replica else MAIN_FINGERS
     first = name in ("o1fp", "rep")
-    group(sheet, name + "f", 32 * per_unit, name, None, first, unit_l=unit_l)
-    # One finger adds half a unit, so the search rounds instead of truncating
+    group(sheet, name + "f", 32 * per_unit, name, None, first)
+    # Three fingers, each two in series, add about half a unit, so the search
+    # rounds instead of truncating.
     if replica:
-        group(sheet, name + "h", 1, name, None, True, unit_l=unit_l)
+        group(sheet, name + "h", REPLICA_FINGERS, name, None, True, series=2)
     for bit, weight in enumerate(WEIGHTS):
-        group(sheet, "%s%d" % (name, bit), weight * per_unit, name, bit, first and bit == 0, unit_l=unit_l)
+        group(sheet, "%s%d" % (name, bit), weight * per_unit, name, bit, first and bit == 0)
     sheet.wire(name, "10f")
 
 
@@ -126,8 +132,8 @@ def draw():
               "%d x 64 units, sets the unit density" % LINE_GAIN, fingers=64 * MAIN_FINGERS * LINE_GAIN)
     sheet.mos("nfet_01v8", "MNC", "vdc", "nbias", "vss", "vss", 2 * LINE_GAIN, 4,
               "%g uA for the cascode line" % (0.5 * LINE_GAIN))
-    sheet.mos("pfet_01v8", "MPC", "vdc", "vdc", "vdd", "vdd", 2 * LINE_GAIN, 8,
-              "density of W/L = 1/4 at 0.5 uA leaves vdc high enough for the replica cascodes at ss_cold")
+    sheet.mos("pfet_01v8", "MPC", "vdc", "vdc", "vdd", "vdd", 8 * LINE_GAIN, 8,
+              "W/L = 1 per 0.5 uA keeps the replica cascodes 50 mV from triode at ss_cold, code 63")
     # Boost: during the bias wait a second diode joins each line with its own
     # sink at the same density, so the line slews fast and keeps its voltage
     # when the boost ends.
@@ -138,7 +144,7 @@ def draw():
     sheet.mos("nfet_01v8", "MNRS", "vdp_boost", "boost", "vdp_sink", "vss", 2, 0.15, "opens the boost sink")
     sheet.mos("nfet_01v8", "MNRB", "vdp_sink", "nbias", "vss", "vss", 4 * REFERENCE_W, 4,
               "%g uA while boost is high" % (4 * IX0))
-    sheet.mos("pfet_01v8", "MPCB", "vdc_boost", "vdc", "vdd", "vdd", 8, 8, "same density as MPC")
+    sheet.mos("pfet_01v8", "MPCB", "vdc_boost", "vdc", "vdd", "vdd", 32, 8, "same density as MPC")
     sheet.mos("nfet_01v8", "MNCJ", "vdc", "boost", "vdc_boost", "vss", 2, 0.15, "as MNRJ for the cascode line")
     sheet.mos("nfet_01v8", "MNCS", "vdc_boost", "boost", "vdc_sink", "vss", 2, 0.15, "as MNRS")
     sheet.mos("nfet_01v8", "MNCB", "vdc_sink", "nbias", "vss", "vss", 8, 4, "2 uA while boost is high")
