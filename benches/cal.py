@@ -72,7 +72,7 @@ SATURATED = [
     ("dac_cascode", "xdac.xmo1gpf_k", "pfet_01v8"),
     ("output_sink", "xout.xmsp", "nfet_01v8"),
     ("vcm_sink", "xbias.xmnfs", "nfet_01v8"),
-    ("replica_source", "xdac.xmrepf_1", "pfet_01v8"),
+    ("replica_source", "xdac.xmrepf_0", "pfet_01v8"),
     ("replica_cascode", "xdac.xmrepf_k", "pfet_01v8"),
     ("replica_half_cascode", "xdac.xmreph_k", "pfet_01v8"),
     ("replica_msb_cascode", "xdac.xmrep5_k", "pfet_01v8"),
