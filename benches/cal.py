@@ -265,14 +265,9 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
 
     code = calibrate(work, vdd)
-<<<<<<< HEAD
+    ramp_err_pct = ramp_error(work, vdd)
     freq, h, margins, idle = response(work, vdd, code, "ac")
     freq_pre, h_pre, _, _ = response(work, vdd, PRECAL_CODE, "ac_precal")
-=======
-    ramp_err_pct = ramp_error(work, vdd)
-    freq, h, margins = response(work, vdd, code, "ac")
-    freq_pre, h_pre, _ = response(work, vdd, PRECAL_CODE, "ac_precal")
->>>>>>> main
 
     figures = {
         "code": code,

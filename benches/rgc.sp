@@ -18,7 +18,7 @@ Vss    vss    0  0
 Iref   0      iref  1u
 Ven    en     0  {vdd}
 Vboost boost  0  0
-Xbias  vdd vss iref en boost vcm nbias pbias lact_bias
+Xbias  vdd vss iref en vcm nbias pbias lact_bias
 
 * ----------------------------------------------------------------------------
 * Input source at vcm plus an offset
