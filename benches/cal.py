@@ -72,11 +72,16 @@ SATURATED = [
     ("dac_cascode", "xdac.xmo1gpf_k", "pfet_01v8"),
     ("output_sink", "xout.xmsp", "nfet_01v8"),
     ("vcm_sink", "xbias.xmnfs", "nfet_01v8"),
+]
+
+# Replica copy and cascodes, off after ready, so they are read while ramping
+REPLICA_SATURATED = [
     ("replica_source", "xdac.xmrepf_0", "pfet_01v8"),
     ("replica_cascode", "xdac.xmrepf_k", "pfet_01v8"),
     ("replica_half_cascode", "xdac.xmreph_k", "pfet_01v8"),
     ("replica_msb_cascode", "xdac.xmrep5_k", "pfet_01v8"),
 ]
+EXTREME_CODES = (0, 63)
 
 # Output copies whose current at zero input is the idle Io of each side
 IDLE = [
@@ -164,15 +169,21 @@ def calibrate(work, vdd):
 
 def settled_ramp_bias(work, vdd, codes):
     """Replica current and vref at each trial code from static operating points,
-    with the reference on and the replica running into its closed reset switch."""
+    with the reference on and the replica running into its closed reset switch.
+    The replica's headroom margins are read at the same points and at codes 0
+    and 63; the lowest over the codes is kept for each device."""
     sources = [f"vc{index} c{index} 0 {vdd * bit}" for index, bit in enumerate(bits(codes[0]))]
     sources += [f"vrst rsti 0 {vdd}", f"vrun runi 0 {vdd}", "vfire firei 0 0", "vboost boosti 0 0",
                 "vpd pdi 0 0", f"ven en 0 {vdd}"]
     steps = []
-    for step, code in enumerate(codes):
+    for step, code in enumerate(list(codes) + list(EXTREME_CODES)):
         steps += [f"alter vc{index} dc = {vdd * bit}" for index, bit in enumerate(bits(code))]
         steps += ["op", f"let copy_{step} = abs(@m.xcore.{REPLICA}[id])",
                   f"let vref_{step} = v(xcore.vref)", f"print copy_{step} vref_{step}"]
+        for name, path, model in REPLICA_SATURATED:
+            device = f"@m.xcore.{path}.msky130_fd_pr__{model}"
+            steps.append(f"let rep_{name}_{step} = 1000*(abs({device}[vds]) - abs({device}[vdsat]))")
+        steps.append("print " + " ".join(f"rep_{name}_{step}" for name, _, _ in REPLICA_SATURATED))
     deck = f"""* LACT replica current and vref settled at the trial codes
 {includes(work, core_only=True)}
 {supplies(vdd)}{inputs("dc 0")}{chr(10).join(sources)}
@@ -186,15 +197,18 @@ set num_threads=1
     log = run(work, "settled", deck)
     copies = [measured(log, f"copy_{step}") for step in range(len(codes))]
     vrefs = [measured(log, f"vref_{step}") for step in range(len(codes))]
-    return copies, vrefs
+    steps = range(len(codes) + len(EXTREME_CODES))
+    margins = {name: min(measured(log, f"rep_{name}_{step}") for step in steps)
+               for name, _, _ in REPLICA_SATURATED}
+    return copies, vrefs, margins
 
 
 def ramp_error(work, vdd):
     time, (copy, run_level, fire, vref) = read_real(f"{work}/ramps.txt", count=4, single_scale=True)
     bit_time, levels = read_real(f"{work}/bits.txt", count=6, single_scale=True)
     codes = ramp_codes(bit_time, levels, ramp_intervals(time, run_level, vdd), vdd)
-    copies, vrefs = settled_ramp_bias(work, vdd, codes)
-    return ramp_error_pct(time, copy, run_level, fire, vref, vdd, copies, vrefs)
+    copies, vrefs, margins = settled_ramp_bias(work, vdd, codes)
+    return ramp_error_pct(time, copy, run_level, fire, vref, vdd, copies, vrefs), margins
 
 
 def response(work, vdd, code, name):
@@ -269,8 +283,9 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
 
     code = calibrate(work, vdd)
-    ramp_err_pct = ramp_error(work, vdd)
+    ramp_err_pct, replica_margins = ramp_error(work, vdd)
     freq, h, margins, idle = response(work, vdd, code, "ac")
+    margins.update(replica_margins)
     freq_pre, h_pre, _, _ = response(work, vdd, PRECAL_CODE, "ac_precal")
 
     figures = {

@@ -70,3 +70,45 @@ def test_no_multiplier_on_matched_devices():
     for path in sorted(CELLS.glob("*.spice")):
         for name, model, values in devices(path.stem):
             assert values.get("m", "1") == "1" and values.get("mult", "1") == "1", f"{path.stem}/{name}"
+
+
+def mirror_devices(cell):
+    """Every PMOS whose gate is the drain of a diode-connected PMOS."""
+    text = re.sub(r"\n\+", " ", (CELLS / f"{cell}.spice").read_text())
+    pmos = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and "pfet" in words[5]:
+            values = {key.lower(): value for key, value in re.findall(r"(\w+)=('[^']*'|\S+)", line)}
+            pmos.append((words[0], words[1], words[2], words[5], values))
+    diodes = {gate for _, drain, gate, _, _ in pmos if drain == gate}
+    return [(name, model, values) for name, drain, gate, model, values in pmos if gate in diodes]
+
+
+def check_integrator_mirrors():
+    mirrors = mirror_devices("lact_integrator")
+    assert mirrors, "lact_integrator has no PMOS mirror"
+    for name, model, values in mirrors:
+        assert model == "sky130_fd_pr__pfet_01v8", f"{name} is {model}"
+        width, length = float(values["w"]), float(values["l"])
+        assert length == 2 and 2 <= width <= 10, f"{name} is W/L {width}/{length}"
+
+
+def test_integrator_mirrors_are_pfet_01v8():
+    check_integrator_mirrors()
+
+
+def test_mirror_rule_catches_an_lvt_mirror(tmp_path, monkeypatch):
+    source = (CELLS / "lact_integrator.spice").read_text()
+    lines = source.splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 5 and words[5] == "sky130_fd_pr__pfet_01v8" and words[1] == words[2]:
+            lines[index] = line.replace("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", 1)
+            break
+    else:
+        pytest.fail("no diode-connected pfet_01v8 in lact_integrator")
+    (tmp_path / "lact_integrator.spice").write_text("".join(lines))
+    monkeypatch.setattr(__import__(__name__), "CELLS", tmp_path)
+    with pytest.raises(AssertionError):
+        check_integrator_mirrors()
