@@ -7,7 +7,7 @@ E {}
 T {lact_split  class-AB split of the two input-stage currents} 0 -400 0 0 0.5 0.5 {}
 T {The p side's common-gate current is mirrored into sn, where the n side's common-gate device sinks its own, so the difference of the two is injected at sn.} 0 -340 0 0 0.25 0.25 {}
 T {MD carries Ip and the follower MF carries In. Vsg(Ip) + Vsg(In) = 2 Vsg(Iq) from the MH stack, so Ip In = Iq^2 and Ip - In is the injected difference.} 0 -310 0 0 0.25 0.25 {}
-T {Every split device is the same pfet_01v8_lvt, MF, MDK and MH2 each with its n-well at its source. Cw_* are wiring estimates.} 0 -280 0 0 0.25 0.25 {}
+T {Every split device is the same pfet_01v8_lvt, MF, MDK and MH2 each with its n-well at its source. Cw_* are wiring estimates, Cwell_* the estimated junctions of the n-wells tied to sources.} 0 -280 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -300 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p1 lab=vss}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=rp}
@@ -71,27 +71,20 @@ C {lab_pin.sym} 320 230 0 0 {name=l30 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=h}
 T {level at Iq, matches MF} 240 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MQ1 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MQ1 L=4 W=6.67 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 170 0 0 {name=l33 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 620 230 0 0 {name=l34 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 580 200 0 0 {name=l35 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {Iq = 1/3 uA, 3 in series like the nbias diode} 540 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MQ2 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {Iq near 0.8 uA, two in series for headroom at ss_cold} 540 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MQ2 L=4 W=6.67 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 170 0 0 {name=l37 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 920 230 0 0 {name=l38 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 920 230 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l39 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {Iq stack} 840 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MQ3 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 170 0 0 {name=l41 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 1220 230 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 200 0 0 {name=l43 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {Iq stack} 1140 245 0 0 0.15 0.15 {}
 C {capa.sym} 1500 200 0 0 {name=Cw_sn m=1 value=20f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1500 170 0 0 {name=l45 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1500 230 0 0 {name=l46 sig_type=std_logic lab=vss}
@@ -110,3 +103,13 @@ C {lab_pin.sym} 900 430 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {capa.sym} 1200 400 0 0 {name=Cw_outn m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1200 370 0 0 {name=l55 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 430 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {capa.sym} 0 600 0 0 {name=Cwell_cascode m=1 value=30f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 0 570 0 0 {name=l200 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 0 630 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {capa.sym} 300 600 0 0 {name=Cwell_sn m=1 value=30f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 300 570 0 0 {name=l202 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 300 630 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {capa.sym} 600 600 0 0 {name=Cwell_h m=1 value=30f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 600 570 0 0 {name=l204 sig_type=std_logic lab=h}
+C {lab_pin.sym} 600 630 0 0 {name=l205 sig_type=std_logic lab=vss}
+T {n-well junctions, estimate until drawn} -60 660 0 0 0.15 0.15 {}
