@@ -113,21 +113,21 @@ T {Io/2 copy} 1440 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSAP L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=deg_msap}
 C {lab_pin.sym} -20 400 0 0 {name=l51 sig_type=std_logic lab=ix}
 C {lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {IA sink, copy of the IX diode} -60 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MSXP L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 370 0 0 {name=l53 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 320 430 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 430 0 0 {name=l54 sig_type=std_logic lab=deg_msxp}
 C {lab_pin.sym} 280 400 0 0 {name=l55 sig_type=std_logic lab=ix}
 C {lab_pin.sym} 320 400 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {IX sink} 240 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MSBP L=8 W=32.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 370 0 0 {name=l57 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 620 430 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 430 0 0 {name=l58 sig_type=std_logic lab=deg_msbp}
 C {lab_pin.sym} 580 400 0 0 {name=l59 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 400 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {IA + IB sink, 32.5/16 of the IB diode} 540 445 0 0 0.15 0.15 {}
@@ -252,21 +252,21 @@ T {Io/2 copy} -60 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MSAN L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 1170 0 0 {name=l131 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 320 1230 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1230 0 0 {name=l132 sig_type=std_logic lab=deg_msan}
 C {lab_pin.sym} 280 1200 0 0 {name=l133 sig_type=std_logic lab=ix}
 C {lab_pin.sym} 320 1200 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {IA sink, copy of the IX diode} 240 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MSXN L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 1170 0 0 {name=l135 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 620 1230 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1230 0 0 {name=l136 sig_type=std_logic lab=deg_msxn}
 C {lab_pin.sym} 580 1200 0 0 {name=l137 sig_type=std_logic lab=ix}
 C {lab_pin.sym} 620 1200 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {IX sink} 540 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MSBN L=8 W=32.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1170 0 0 {name=l139 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 920 1230 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1230 0 0 {name=l140 sig_type=std_logic lab=deg_msbn}
 C {lab_pin.sym} 880 1200 0 0 {name=l141 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 1200 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {IA + IB sink, 32.5/16 of the IB diode} 840 1245 0 0 0.15 0.15 {}
@@ -307,14 +307,14 @@ C {lab_pin.sym} 300 1630 0 0 {name=l164 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=MSXD L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 1570 0 0 {name=l165 sig_type=std_logic lab=ix}
-C {lab_pin.sym} 620 1630 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1630 0 0 {name=l166 sig_type=std_logic lab=deg_msxd}
 C {lab_pin.sym} 580 1600 0 0 {name=l167 sig_type=std_logic lab=ix}
 C {lab_pin.sym} 620 1600 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {IX diode} 540 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MSBD L=8 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 1570 0 0 {name=l169 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 920 1630 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1630 0 0 {name=l170 sig_type=std_logic lab=deg_msbd}
 C {lab_pin.sym} 880 1600 0 0 {name=l171 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 1600 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {IB diode} 840 1645 0 0 0.15 0.15 {}
@@ -409,3 +409,44 @@ C {lab_pin.sym} 300 2230 0 0 {name=l224 sig_type=std_logic lab=vss}
 C {capa.sym} 600 2200 0 0 {name=Cw_enb m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 600 2170 0 0 {name=l225 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 600 2230 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 2800 0 0 {name=RDSXD W=0.35 L=193 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2770 0 0 {name=l227 sig_type=std_logic lab=deg_msxd}
+C {lab_pin.sym} 0 2830 0 0 {name=l228 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 2800 0 0 {name=l229 sig_type=std_logic lab=vss}
+T {about 180 kOhm, 0.15 V at IX} -60 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2800 0 0 {name=RDSXP W=0.35 L=193 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 2770 0 0 {name=l230 sig_type=std_logic lab=deg_msxp}
+C {lab_pin.sym} 300 2830 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 2800 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {about 180 kOhm, 0.15 V at IX} 240 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 600 2800 0 0 {name=RDSXN W=0.35 L=193 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2770 0 0 {name=l233 sig_type=std_logic lab=deg_msxn}
+C {lab_pin.sym} 600 2830 0 0 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 2800 0 0 {name=l235 sig_type=std_logic lab=vss}
+T {about 180 kOhm, 0.15 V at IX} 540 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2800 0 0 {name=RDSAP W=0.35 L=193 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 2770 0 0 {name=l236 sig_type=std_logic lab=deg_msap}
+C {lab_pin.sym} 900 2830 0 0 {name=l237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 2800 0 0 {name=l238 sig_type=std_logic lab=vss}
+T {about 180 kOhm, 0.15 V at IX} 840 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2800 0 0 {name=RDSAN W=0.35 L=193 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2770 0 0 {name=l239 sig_type=std_logic lab=deg_msan}
+C {lab_pin.sym} 1200 2830 0 0 {name=l240 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 2800 0 0 {name=l241 sig_type=std_logic lab=vss}
+T {about 180 kOhm, 0.15 V at IX} 1140 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 2800 0 0 {name=RDSBD W=0.35 L=193 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2770 0 0 {name=l242 sig_type=std_logic lab=deg_msbd}
+C {lab_pin.sym} 1500 2830 0 0 {name=l243 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 2800 0 0 {name=l244 sig_type=std_logic lab=vss}
+T {about 180 kOhm, 0.15 V at IX} 1440 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 2800 0 0 {name=RDSBP W=0.35 L=95 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 2770 0 0 {name=l245 sig_type=std_logic lab=deg_msbp}
+C {lab_pin.sym} 1800 2830 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 2800 0 0 {name=l247 sig_type=std_logic lab=vss}
+T {half, for twice the current} 1740 2845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 2800 0 0 {name=RDSBN W=0.35 L=95 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 2770 0 0 {name=l248 sig_type=std_logic lab=deg_msbn}
+C {lab_pin.sym} 2100 2830 0 0 {name=l249 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 2800 0 0 {name=l250 sig_type=std_logic lab=vss}
+T {half, for twice the current} 2040 2845 0 0 0.15 0.15 {}
+T {Bias sinks are degenerated because their current noise reaches the integrator input directly. Ratios follow the resistor lengths.} 0 2700 0 0 0.25 0.25 {}
