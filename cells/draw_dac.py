@@ -20,8 +20,9 @@ REFERENCE_W = 4 * IX0  # nbias mirrors 1 uA per 4 um at L = 4
 FINGER_W   = 0.5     # every DAC device is fingers of 0.5/4, one model bin
 UNIT_L     = 4
 MAIN_FINGERS = 2     # a main unit, IX0/64, is two fingers
-REPLICA_L  = 4.21    # a replica unit is one finger of this length, so the copy ratio
-                     # is near 0.5 x 4/4.21 at every code; this is the centring trim
+REPLICA_FINGERS = 2  # a replica unit has the main unit's fingers
+REPLICA_L  = 4.55    # at this length, so the copy ratio is near 4/4.55 at every code;
+                     # this is the centring trim
 CASCODE_L  = 1
 SWITCH_W   = 0.42
 SWITCH_L   = 0.15
@@ -95,14 +96,14 @@ def group(sheet, prefix, fingers, output, bit, first, series=1, unit_l=UNIT_L):
 
 
 def output(sheet, name, replica=False):
-    per_unit = 1 if replica else MAIN_FINGERS
+    per_unit = REPLICA_FINGERS if replica else MAIN_FINGERS
     unit_l = REPLICA_L if replica else UNIT_L
     first = name in ("o1fp", "rep")
     group(sheet, name + "f", 32 * per_unit, name, None, first, unit_l=unit_l)
-    # Two fingers in series add about half a unit, so the search rounds
-    # instead of truncating.
+    # Half a unit more in the fixed group, so the search rounds instead of
+    # truncating
     if replica:
-        group(sheet, name + "h", 1, name, None, True, series=2, unit_l=unit_l)
+        group(sheet, name + "h", per_unit // 2, name, None, True, unit_l=unit_l)
     for bit, weight in enumerate(WEIGHTS):
         group(sheet, "%s%d" % (name, bit), weight * per_unit, name, bit, first and bit == 0, unit_l=unit_l)
     sheet.wire(name, "10f")
