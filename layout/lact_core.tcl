@@ -191,29 +191,30 @@ set lvt {
     M36 {g4 g4 t2 t2}     M19 {x g4 t3 t3}
 }
 set prow {
-    M53 pfet_01v8 8 16 {fa fa vdd vdd}     M54 pfet_01v8 8 16 {g2 fa vdd vdd}
-    M55 pfet_01v8 8 16 {fc fc vdd vdd}     M56 pfet_01v8 8 16 {g3 fc vdd vdd}
-    M57 pfet_01v8 8 16 {fd fd vdd vdd}     M58 pfet_01v8 8 16 {g4 fd vdd vdd}
+    M53 pfet_01v8 8 16 {fa fa vm vdd}      M54 pfet_01v8 8 16 {g2 fa vm vdd}
+    M55 pfet_01v8 8 16 {fc fc vm vdd}      M56 pfet_01v8 8 16 {g3 fc vm vdd}
+    M57 pfet_01v8 8 16 {fd fd vm vdd}      M58 pfet_01v8 8 16 {g4 fd vm vdd}
     M59 pfet_01v8 4 4 {x pb vdd vdd}       M60 pfet_01v8 4 4 {x pb vdd vdd}
     M61 pfet_01v8 4 4 {x pb vdd vdd}       M62 pfet_01v8 4 4 {x pb vdd vdd}
+    M75 pfet_01v8 4 4 {x pb vdd vdd}       M76 pfet_01v8 4 4 {x pb vdd vdd}
+    M77 pfet_01v8 4 4 {x pb vdd vdd}       M78 pfet_01v8 4 4 {x pb vdd vdd}
     M63 pfet_01v8 2 0.15 {vss g1 x x}      M64 pfet_01v8 1 0.15 {pdb pd vdd vdd}
-    M69 pfet_01v8 1 0.5 {pb pdb vdd vdd}   M70 pfet_01v8 1 0.5 {fa pdb vdd vdd}
-    M71 pfet_01v8 1 0.5 {fc pdb vdd vdd}   M72 pfet_01v8 1 0.5 {fd pdb vdd vdd}
+    M69 pfet_01v8 1 0.5 {pb pdb vdd vdd}   M74 pfet_01v8 2 0.15 {vm pd vdd vdd}
 }
 # the lower device of each sink pair is turned, so the node between them
 # falls to the same channel from both
 set nrow {
-    M37 nfet_01v8 8 4 {t1 nb sa1 vss}      M38 nfet_01v8 8 4 {vss nb sa1 vss}
-    M39 nfet_01v8 8 4 {t1 nb sb1 vss}      M40 nfet_01v8 8 4 {vss nb sb1 vss}
-    M41 nfet_01v8 8 4 {t2 nb sc1 vss}      M42 nfet_01v8 8 4 {vss nb sc1 vss}
-    M43 nfet_01v8 8 4 {t2 nb sd1 vss}      M44 nfet_01v8 8 4 {vss nb sd1 vss}
-    M45 nfet_01v8 8 4 {vref nb se1 vss}    M46 nfet_01v8 8 4 {vss nb se1 vss}
-    M47 nfet_01v8 8 4 {fa nb sf1 vss}      M48 nfet_01v8 8 4 {vss nb sf1 vss}
-    M49 nfet_01v8 8 4 {fc nb sg1 vss}      M50 nfet_01v8 8 4 {vss nb sg1 vss}
-    M51 nfet_01v8 8 4 {fd nb sh1 vss}      M52 nfet_01v8 8 4 {vss nb sh1 vss}
-    M65 nfet_01v8 0.5 0.15 {pdb pd vss vss}  M66 nfet_01v8 0.5 0.5 {nbias pdb nb vss}
-    M67 nfet_01v8 0.5 0.5 {nb pd vss vss}    M68 nfet_01v8 0.5 0.5 {pbias pdb pb vss}
-    M73 nfet_01v8 0.42 0.5 {vref pd vss vss}
+    M37 nfet_01v8 8 4 {t1 nbias sa1 vss}   M38 nfet_01v8 8 4 {vss nbias sa1 vss}
+    M39 nfet_01v8 8 4 {t1 nbias sb1 vss}   M40 nfet_01v8 8 4 {vss nbias sb1 vss}
+    M41 nfet_01v8 8 4 {t2 nbias sc1 vss}   M42 nfet_01v8 8 4 {vss nbias sc1 vss}
+    M43 nfet_01v8 8 4 {t2 nbias sd1 vss}   M44 nfet_01v8 8 4 {vss nbias sd1 vss}
+    M45 nfet_01v8 8 4 {vref nbias se1 vss} M46 nfet_01v8 8 4 {vss nbias se1 vss}
+    M47 nfet_01v8 8 4 {fa nbias sf1 vss}   M48 nfet_01v8 8 4 {vss nbias sf1 vss}
+    M49 nfet_01v8 8 4 {fc nbias sg1 vss}   M50 nfet_01v8 8 4 {vss nbias sg1 vss}
+    M51 nfet_01v8 8 4 {fd nbias sh1 vss}   M52 nfet_01v8 8 4 {vss nbias sh1 vss}
+    M65 nfet_01v8 0.5 0.15 {pdb pd vss vss}  M68 nfet_01v8 0.5 0.5 {pbias pdb pb vss}
+    M70 nfet_01v8 0.5 0.5 {fa pd vss vss}    M71 nfet_01v8 0.5 0.5 {fc pd vss vss}
+    M72 nfet_01v8 0.5 0.5 {fd pd vss vss}    M73 nfet_01v8 0.42 0.5 {vref pd vss vss}
 }
 
 # placements: name cell x row w l nets
