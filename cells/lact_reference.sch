@@ -203,121 +203,122 @@ C {lab_pin.sym} 1180 260 0 0 {name=l142 lab=g4}
 C {lab_pin.sym} 1220 290 2 0 {name=l143 lab=t2}
 C {lab_pin.sym} 1220 260 2 0 {name=l144 lab=t2}
 T {8-unit drains sit on x rather than vdd, so barrier lowering does not move Vref with the supply.} 200 1000 0 0 0.22 0.22 {}
+T {In the layout each group's deep n-well ties to its own gate net (t3, g2, g3, g4), so the 0.43 pF to the p-well does not load the follower's source.} 200 1025 0 0 0.22 0.22 {}
 T {Sinks are two nfet_01v8 W=8 L=4 in series at about 1 uA from nbias. Only their ratios matter.} 0 1140 0 0 0.22 0.22 {}
 T {t1 and t2 take two sinks each because a 1-unit source shares the node} 0 1165 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M37 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1170 2 0 {name=l145 lab=t1}
-C {lab_pin.sym} -20 1200 0 0 {name=l146 lab=nbias}
+C {lab_pin.sym} -20 1200 0 0 {name=l146 lab=nb}
 C {lab_pin.sym} 20 1230 2 0 {name=l147 lab=sa1}
 C {lab_pin.sym} 20 1200 2 0 {name=l148 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=M38 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1250 2 0 {name=l149 lab=sa1}
-C {lab_pin.sym} -20 1280 0 0 {name=l150 lab=nbias}
+C {lab_pin.sym} -20 1280 0 0 {name=l150 lab=nb}
 C {lab_pin.sym} 20 1310 2 0 {name=l151 lab=vss}
 C {lab_pin.sym} 20 1280 2 0 {name=l152 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1200 0 0 {name=M39 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 140 1170 2 0 {name=l153 lab=t1}
-C {lab_pin.sym} 100 1200 0 0 {name=l154 lab=nbias}
+C {lab_pin.sym} 100 1200 0 0 {name=l154 lab=nb}
 C {lab_pin.sym} 140 1230 2 0 {name=l155 lab=sb1}
 C {lab_pin.sym} 140 1200 2 0 {name=l156 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1280 0 0 {name=M40 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 140 1250 2 0 {name=l157 lab=sb1}
-C {lab_pin.sym} 100 1280 0 0 {name=l158 lab=nbias}
+C {lab_pin.sym} 100 1280 0 0 {name=l158 lab=nb}
 C {lab_pin.sym} 140 1310 2 0 {name=l159 lab=vss}
 C {lab_pin.sym} 140 1280 2 0 {name=l160 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=M41 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 260 1170 2 0 {name=l161 lab=t2}
-C {lab_pin.sym} 220 1200 0 0 {name=l162 lab=nbias}
+C {lab_pin.sym} 220 1200 0 0 {name=l162 lab=nb}
 C {lab_pin.sym} 260 1230 2 0 {name=l163 lab=sc1}
 C {lab_pin.sym} 260 1200 2 0 {name=l164 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 1280 0 0 {name=M42 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 260 1250 2 0 {name=l165 lab=sc1}
-C {lab_pin.sym} 220 1280 0 0 {name=l166 lab=nbias}
+C {lab_pin.sym} 220 1280 0 0 {name=l166 lab=nb}
 C {lab_pin.sym} 260 1310 2 0 {name=l167 lab=vss}
 C {lab_pin.sym} 260 1280 2 0 {name=l168 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1200 0 0 {name=M43 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 1170 2 0 {name=l169 lab=t2}
-C {lab_pin.sym} 340 1200 0 0 {name=l170 lab=nbias}
+C {lab_pin.sym} 340 1200 0 0 {name=l170 lab=nb}
 C {lab_pin.sym} 380 1230 2 0 {name=l171 lab=sd1}
 C {lab_pin.sym} 380 1200 2 0 {name=l172 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 360 1280 0 0 {name=M44 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 1250 2 0 {name=l173 lab=sd1}
-C {lab_pin.sym} 340 1280 0 0 {name=l174 lab=nbias}
+C {lab_pin.sym} 340 1280 0 0 {name=l174 lab=nb}
 C {lab_pin.sym} 380 1310 2 0 {name=l175 lab=vss}
 C {lab_pin.sym} 380 1280 2 0 {name=l176 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1200 0 0 {name=M45 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 500 1170 2 0 {name=l177 lab=vref}
-C {lab_pin.sym} 460 1200 0 0 {name=l178 lab=nbias}
+C {lab_pin.sym} 460 1200 0 0 {name=l178 lab=nb}
 C {lab_pin.sym} 500 1230 2 0 {name=l179 lab=se1}
 C {lab_pin.sym} 500 1200 2 0 {name=l180 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1280 0 0 {name=M46 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 500 1250 2 0 {name=l181 lab=se1}
-C {lab_pin.sym} 460 1280 0 0 {name=l182 lab=nbias}
+C {lab_pin.sym} 460 1280 0 0 {name=l182 lab=nb}
 C {lab_pin.sym} 500 1310 2 0 {name=l183 lab=vss}
 C {lab_pin.sym} 500 1280 2 0 {name=l184 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=M47 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 1170 2 0 {name=l185 lab=fa}
-C {lab_pin.sym} 580 1200 0 0 {name=l186 lab=nbias}
+C {lab_pin.sym} 580 1200 0 0 {name=l186 lab=nb}
 C {lab_pin.sym} 620 1230 2 0 {name=l187 lab=sf1}
 C {lab_pin.sym} 620 1200 2 0 {name=l188 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=M48 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 1250 2 0 {name=l189 lab=sf1}
-C {lab_pin.sym} 580 1280 0 0 {name=l190 lab=nbias}
+C {lab_pin.sym} 580 1280 0 0 {name=l190 lab=nb}
 C {lab_pin.sym} 620 1310 2 0 {name=l191 lab=vss}
 C {lab_pin.sym} 620 1280 2 0 {name=l192 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1200 0 0 {name=M49 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 740 1170 2 0 {name=l193 lab=fc}
-C {lab_pin.sym} 700 1200 0 0 {name=l194 lab=nbias}
+C {lab_pin.sym} 700 1200 0 0 {name=l194 lab=nb}
 C {lab_pin.sym} 740 1230 2 0 {name=l195 lab=sg1}
 C {lab_pin.sym} 740 1200 2 0 {name=l196 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1280 0 0 {name=M50 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 740 1250 2 0 {name=l197 lab=sg1}
-C {lab_pin.sym} 700 1280 0 0 {name=l198 lab=nbias}
+C {lab_pin.sym} 700 1280 0 0 {name=l198 lab=nb}
 C {lab_pin.sym} 740 1310 2 0 {name=l199 lab=vss}
 C {lab_pin.sym} 740 1280 2 0 {name=l200 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1200 0 0 {name=M51 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 1170 2 0 {name=l201 lab=fd}
-C {lab_pin.sym} 820 1200 0 0 {name=l202 lab=nbias}
+C {lab_pin.sym} 820 1200 0 0 {name=l202 lab=nb}
 C {lab_pin.sym} 860 1230 2 0 {name=l203 lab=sh1}
 C {lab_pin.sym} 860 1200 2 0 {name=l204 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1280 0 0 {name=M52 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 860 1250 2 0 {name=l205 lab=sh1}
-C {lab_pin.sym} 820 1280 0 0 {name=l206 lab=nbias}
+C {lab_pin.sym} 820 1280 0 0 {name=l206 lab=nb}
 C {lab_pin.sym} 860 1310 2 0 {name=l207 lab=vss}
 C {lab_pin.sym} 860 1280 2 0 {name=l208 lab=vss}
-T {Each feed mirror copies its own sink, so every loop current comes from nbias alone. Sink gates stay on nbias in power-down, so the wake dumps no charge on that line} 0 1590 0 0 0.22 0.22 {}
+T {Each feed mirror copies its own sink, so every loop current comes from nbias alone} 0 1590 0 0 0.22 0.22 {}
 T {and pbias never enters a ratio. pfet_01v8 W=8 L=16 gives 0.6% mirror matching.} 0 1615 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1650 0 0 {name=M53 L=16 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1680 2 0 {name=l209 lab=fa}
 C {lab_pin.sym} -20 1650 0 0 {name=l210 lab=fa}
-C {lab_pin.sym} 20 1620 2 0 {name=l211 lab=vm}
+C {lab_pin.sym} 20 1620 2 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 20 1650 2 0 {name=l212 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 120 1650 0 0 {name=M54 L=16 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 140 1680 2 0 {name=l213 lab=g2}
 C {lab_pin.sym} 100 1650 0 0 {name=l214 lab=fa}
-C {lab_pin.sym} 140 1620 2 0 {name=l215 lab=vm}
+C {lab_pin.sym} 140 1620 2 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 140 1650 2 0 {name=l216 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1650 0 0 {name=M55 L=16 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 1680 2 0 {name=l217 lab=fc}
 C {lab_pin.sym} 280 1650 0 0 {name=l218 lab=fc}
-C {lab_pin.sym} 320 1620 2 0 {name=l219 lab=vm}
+C {lab_pin.sym} 320 1620 2 0 {name=l219 lab=vdd}
 C {lab_pin.sym} 320 1650 2 0 {name=l220 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1650 0 0 {name=M56 L=16 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 440 1680 2 0 {name=l221 lab=g3}
 C {lab_pin.sym} 400 1650 0 0 {name=l222 lab=fc}
-C {lab_pin.sym} 440 1620 2 0 {name=l223 lab=vm}
+C {lab_pin.sym} 440 1620 2 0 {name=l223 lab=vdd}
 C {lab_pin.sym} 440 1650 2 0 {name=l224 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1650 0 0 {name=M57 L=16 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 1680 2 0 {name=l225 lab=fd}
 C {lab_pin.sym} 580 1650 0 0 {name=l226 lab=fd}
-C {lab_pin.sym} 620 1620 2 0 {name=l227 lab=vm}
+C {lab_pin.sym} 620 1620 2 0 {name=l227 lab=vdd}
 C {lab_pin.sym} 620 1650 2 0 {name=l228 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1650 0 0 {name=M58 L=16 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 740 1680 2 0 {name=l229 lab=g4}
 C {lab_pin.sym} 700 1650 0 0 {name=l230 lab=fd}
-C {lab_pin.sym} 740 1620 2 0 {name=l231 lab=vm}
+C {lab_pin.sym} 740 1620 2 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 740 1650 2 0 {name=l232 lab=vdd}
-T {The x clamp takes 8 uA from pbias against three 1 uA drains, and its W=2 L=0.15 shunt holds x one Vsg above g1. The surplus charges the p-wells (0.43 pF each, drawn) at wake.} 1000 1590 0 0 0.22 0.22 {}
+T {The x clamp takes 8 uA from pbias against three 1 uA drains, and its W=2 L=0.15 shunt holds x one Vsg above g1. The surplus charges the drawn p-wells at wake.} 1000 1590 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1650 0 0 {name=M59 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 1680 2 0 {name=l233 lab=x}
 C {lab_pin.sym} 980 1650 0 0 {name=l234 lab=pb}
@@ -339,36 +340,31 @@ C {lab_pin.sym} 1340 1650 0 0 {name=l246 lab=pb}
 C {lab_pin.sym} 1380 1620 2 0 {name=l247 lab=vdd}
 C {lab_pin.sym} 1380 1650 2 0 {name=l248 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1650 0 0 {name=M75 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1500 1620 2 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 1500 1680 2 0 {name=l301 lab=x}
 C {lab_pin.sym} 1460 1650 0 0 {name=l302 lab=pb}
-C {lab_pin.sym} 1500 1680 2 0 {name=l303 lab=x}
+C {lab_pin.sym} 1500 1620 2 0 {name=l303 lab=vdd}
 C {lab_pin.sym} 1500 1650 2 0 {name=l304 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1650 0 0 {name=M76 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 1620 2 0 {name=l305 lab=vdd}
+C {lab_pin.sym} 1620 1680 2 0 {name=l305 lab=x}
 C {lab_pin.sym} 1580 1650 0 0 {name=l306 lab=pb}
-C {lab_pin.sym} 1620 1680 2 0 {name=l307 lab=x}
+C {lab_pin.sym} 1620 1620 2 0 {name=l307 lab=vdd}
 C {lab_pin.sym} 1620 1650 2 0 {name=l308 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 1650 0 0 {name=M77 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1740 1620 2 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 1740 1680 2 0 {name=l309 lab=x}
 C {lab_pin.sym} 1700 1650 0 0 {name=l310 lab=pb}
-C {lab_pin.sym} 1740 1680 2 0 {name=l311 lab=x}
+C {lab_pin.sym} 1740 1620 2 0 {name=l311 lab=vdd}
 C {lab_pin.sym} 1740 1650 2 0 {name=l312 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 1650 0 0 {name=M78 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1860 1620 2 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 1860 1680 2 0 {name=l313 lab=x}
 C {lab_pin.sym} 1820 1650 0 0 {name=l314 lab=pb}
-C {lab_pin.sym} 1860 1680 2 0 {name=l315 lab=x}
+C {lab_pin.sym} 1860 1620 2 0 {name=l315 lab=vdd}
 C {lab_pin.sym} 1860 1650 2 0 {name=l316 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2000 0 0 {name=M74 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 1970 2 0 {name=l317 lab=vdd}
-C {lab_pin.sym} 1380 2000 0 0 {name=l318 lab=pd}
-C {lab_pin.sym} 1420 2030 2 0 {name=l319 lab=vm}
-C {lab_pin.sym} 1420 2000 2 0 {name=l320 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1770 0 0 {name=M63 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 1800 2 0 {name=l249 lab=vss}
 C {lab_pin.sym} 980 1770 0 0 {name=l250 lab=g1}
 C {lab_pin.sym} 1020 1740 2 0 {name=l251 lab=x}
 C {lab_pin.sym} 1020 1770 2 0 {name=l252 lab=x}
-T {pd high opens the mirror rail vm and turns off the x clamp, so no branch conducts. The sinks stay on nbias and hold their nodes at vss.} 0 1940 0 0 0.22 0.22 {}
+T {pd high pulls the local bias gates to their rails, so no branch conducts} 0 1940 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M64 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 2030 2 0 {name=l253 lab=pdb}
 C {lab_pin.sym} -20 2000 0 0 {name=l254 lab=pd}
@@ -379,6 +375,16 @@ C {lab_pin.sym} 20 2070 2 0 {name=l257 lab=pdb}
 C {lab_pin.sym} -20 2100 0 0 {name=l258 lab=pd}
 C {lab_pin.sym} 20 2130 2 0 {name=l259 lab=vss}
 C {lab_pin.sym} 20 2100 2 0 {name=l260 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 160 2000 0 0 {name=M66 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 180 1970 2 0 {name=l261 lab=nbias}
+C {lab_pin.sym} 140 2000 0 0 {name=l262 lab=pdb}
+C {lab_pin.sym} 180 2030 2 0 {name=l263 lab=nb}
+C {lab_pin.sym} 180 2000 2 0 {name=l264 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 160 2100 0 0 {name=M67 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 180 2070 2 0 {name=l265 lab=nb}
+C {lab_pin.sym} 140 2100 0 0 {name=l266 lab=pd}
+C {lab_pin.sym} 180 2130 2 0 {name=l267 lab=vss}
+C {lab_pin.sym} 180 2100 2 0 {name=l268 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 320 2000 0 0 {name=M68 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 340 1970 2 0 {name=l269 lab=pbias}
 C {lab_pin.sym} 300 2000 0 0 {name=l270 lab=pdb}
@@ -389,25 +395,24 @@ C {lab_pin.sym} 340 2130 2 0 {name=l273 lab=pb}
 C {lab_pin.sym} 300 2100 0 0 {name=l274 lab=pdb}
 C {lab_pin.sym} 340 2070 2 0 {name=l275 lab=vdd}
 C {lab_pin.sym} 340 2100 2 0 {name=l276 lab=vdd}
-T {Mirror gates are pulled to vss, not vdd. At wake each diode then recharges its gate with a large Vsg, and the copies give g2, g3 and g4 a short kick instead of slewing the 2 pF gates from vdd at 1 uA.} 700 1940 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 2000 0 0 {name=M70 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 720 1970 2 0 {name=l277 lab=fa}
-C {lab_pin.sym} 680 2000 0 0 {name=l278 lab=pd}
-C {lab_pin.sym} 720 2030 2 0 {name=l279 lab=vss}
-C {lab_pin.sym} 720 2000 2 0 {name=l280 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 860 2000 0 0 {name=M71 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 880 1970 2 0 {name=l281 lab=fc}
-C {lab_pin.sym} 840 2000 0 0 {name=l282 lab=pd}
-C {lab_pin.sym} 880 2030 2 0 {name=l283 lab=vss}
-C {lab_pin.sym} 880 2000 2 0 {name=l284 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 2000 0 0 {name=M72 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1040 1970 2 0 {name=l285 lab=fd}
-C {lab_pin.sym} 1000 2000 0 0 {name=l286 lab=pd}
-C {lab_pin.sym} 1040 2030 2 0 {name=l287 lab=vss}
-C {lab_pin.sym} 1040 2000 2 0 {name=l288 lab=vss}
+T {Mirror gates are pulled up too, because their diodes alone would let the current die away as 1/t.} 700 1940 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2000 0 0 {name=M70 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 720 2030 2 0 {name=l277 lab=fa}
+C {lab_pin.sym} 680 2000 0 0 {name=l278 lab=pdb}
+C {lab_pin.sym} 720 1970 2 0 {name=l279 lab=vdd}
+C {lab_pin.sym} 720 2000 2 0 {name=l280 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 860 2000 0 0 {name=M71 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 880 2030 2 0 {name=l281 lab=fc}
+C {lab_pin.sym} 840 2000 0 0 {name=l282 lab=pdb}
+C {lab_pin.sym} 880 1970 2 0 {name=l283 lab=vdd}
+C {lab_pin.sym} 880 2000 2 0 {name=l284 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 2000 0 0 {name=M72 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1040 2030 2 0 {name=l285 lab=fd}
+C {lab_pin.sym} 1000 2000 0 0 {name=l286 lab=pdb}
+C {lab_pin.sym} 1040 1970 2 0 {name=l287 lab=vdd}
+C {lab_pin.sym} 1040 2000 2 0 {name=l288 lab=vdd}
 T {vref is held at vss in power-down, so a second wake starts from the same level.} 1200 1890 0 0 0.22 0.22 {}
 T {W=0.42 L=0.5: the narrowest switch, long enough that its off leakage cannot move vref.} 1200 1915 0 0 0.22 0.22 {}
-T {M74 W=2 L=0.15: 3 uA drops a few mV across it, common to every mirror diode and copy.} 1400 2100 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=M73 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 1970 2 0 {name=l289 lab=vref}
 C {lab_pin.sym} 1180 2000 0 0 {name=l290 lab=pd}

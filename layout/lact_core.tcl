@@ -191,30 +191,31 @@ set lvt {
     M36 {g4 g4 t2 t2}     M19 {x g4 t3 t3}
 }
 set prow {
-    M53 pfet_01v8 8 16 {fa fa vm vdd}      M54 pfet_01v8 8 16 {g2 fa vm vdd}
-    M55 pfet_01v8 8 16 {fc fc vm vdd}      M56 pfet_01v8 8 16 {g3 fc vm vdd}
-    M57 pfet_01v8 8 16 {fd fd vm vdd}      M58 pfet_01v8 8 16 {g4 fd vm vdd}
+    M53 pfet_01v8 8 16 {fa fa vdd vdd}     M54 pfet_01v8 8 16 {g2 fa vdd vdd}
+    M55 pfet_01v8 8 16 {fc fc vdd vdd}     M56 pfet_01v8 8 16 {g3 fc vdd vdd}
+    M57 pfet_01v8 8 16 {fd fd vdd vdd}     M58 pfet_01v8 8 16 {g4 fd vdd vdd}
     M59 pfet_01v8 4 4 {x pb vdd vdd}       M60 pfet_01v8 4 4 {x pb vdd vdd}
     M61 pfet_01v8 4 4 {x pb vdd vdd}       M62 pfet_01v8 4 4 {x pb vdd vdd}
     M75 pfet_01v8 4 4 {x pb vdd vdd}       M76 pfet_01v8 4 4 {x pb vdd vdd}
     M77 pfet_01v8 4 4 {x pb vdd vdd}       M78 pfet_01v8 4 4 {x pb vdd vdd}
     M63 pfet_01v8 2 0.15 {vss g1 x x}      M64 pfet_01v8 1 0.15 {pdb pd vdd vdd}
-    M69 pfet_01v8 1 0.5 {pb pdb vdd vdd}   M74 pfet_01v8 2 0.15 {vm pd vdd vdd}
+    M69 pfet_01v8 1 0.5 {pb pdb vdd vdd}   M70 pfet_01v8 1 0.5 {fa pdb vdd vdd}
+    M71 pfet_01v8 1 0.5 {fc pdb vdd vdd}   M72 pfet_01v8 1 0.5 {fd pdb vdd vdd}
 }
 # the lower device of each sink pair is turned, so the node between them
 # falls to the same channel from both
 set nrow {
-    M37 nfet_01v8 8 4 {t1 nbias sa1 vss}   M38 nfet_01v8 8 4 {vss nbias sa1 vss}
-    M39 nfet_01v8 8 4 {t1 nbias sb1 vss}   M40 nfet_01v8 8 4 {vss nbias sb1 vss}
-    M41 nfet_01v8 8 4 {t2 nbias sc1 vss}   M42 nfet_01v8 8 4 {vss nbias sc1 vss}
-    M43 nfet_01v8 8 4 {t2 nbias sd1 vss}   M44 nfet_01v8 8 4 {vss nbias sd1 vss}
-    M45 nfet_01v8 8 4 {vref nbias se1 vss} M46 nfet_01v8 8 4 {vss nbias se1 vss}
-    M47 nfet_01v8 8 4 {fa nbias sf1 vss}   M48 nfet_01v8 8 4 {vss nbias sf1 vss}
-    M49 nfet_01v8 8 4 {fc nbias sg1 vss}   M50 nfet_01v8 8 4 {vss nbias sg1 vss}
-    M51 nfet_01v8 8 4 {fd nbias sh1 vss}   M52 nfet_01v8 8 4 {vss nbias sh1 vss}
-    M65 nfet_01v8 0.5 0.15 {pdb pd vss vss}  M68 nfet_01v8 0.5 0.5 {pbias pdb pb vss}
-    M70 nfet_01v8 0.5 0.5 {fa pd vss vss}    M71 nfet_01v8 0.5 0.5 {fc pd vss vss}
-    M72 nfet_01v8 0.5 0.5 {fd pd vss vss}    M73 nfet_01v8 0.42 0.5 {vref pd vss vss}
+    M37 nfet_01v8 8 4 {t1 nb sa1 vss}      M38 nfet_01v8 8 4 {vss nb sa1 vss}
+    M39 nfet_01v8 8 4 {t1 nb sb1 vss}      M40 nfet_01v8 8 4 {vss nb sb1 vss}
+    M41 nfet_01v8 8 4 {t2 nb sc1 vss}      M42 nfet_01v8 8 4 {vss nb sc1 vss}
+    M43 nfet_01v8 8 4 {t2 nb sd1 vss}      M44 nfet_01v8 8 4 {vss nb sd1 vss}
+    M45 nfet_01v8 8 4 {vref nb se1 vss}    M46 nfet_01v8 8 4 {vss nb se1 vss}
+    M47 nfet_01v8 8 4 {fa nb sf1 vss}      M48 nfet_01v8 8 4 {vss nb sf1 vss}
+    M49 nfet_01v8 8 4 {fc nb sg1 vss}      M50 nfet_01v8 8 4 {vss nb sg1 vss}
+    M51 nfet_01v8 8 4 {fd nb sh1 vss}      M52 nfet_01v8 8 4 {vss nb sh1 vss}
+    M65 nfet_01v8 0.5 0.15 {pdb pd vss vss}  M66 nfet_01v8 0.5 0.5 {nbias pdb nb vss}
+    M67 nfet_01v8 0.5 0.5 {nb pd vss vss}    M68 nfet_01v8 0.5 0.5 {pbias pdb pb vss}
+    M73 nfet_01v8 0.42 0.5 {vref pd vss vss}
 }
 
 # placements: name cell x row w l nets
@@ -260,10 +261,15 @@ foreach p $placed {
         if {![info exists chan($k)] || [lsearch -exact $chan($k) $net] < 0} { lappend chan($k) $net }
     }
 }
-# the deep n-well rings and moats tie to vdd below the lvt rows
-lappend chan(2,d) vdd
-lappend chan(3,d) vdd
-lappend chan(5,u) vdd
+# Each deep n-well, with its ring and moat, ties to the gate of its 8-unit
+# group rather than to vdd. Its 0.43 pF to the group's p-well then rides
+# on the follower's own gate, where it adds no load to the source.
+set wellnet {t3 g2 g3 g4}
+foreach net $wellnet {
+    foreach k {2,d 3,d 5,u} {
+        if {![info exists chan($k)] || [lsearch -exact $chan($k) $net] < 0} { lappend chan($k) $net }
+    }
+}
 
 # row and channel heights
 set rowhalf {}
@@ -326,21 +332,21 @@ foreach p $placed {
     stub $b $row d $x [expr {$y - $ry}]
 }
 
-proc ntap {x y k side} {
+proc ntap {net x y k side} {
     rect nsd [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
     rect nsc [expr {$x - 0.3}] [expr {$y - 0.085}] [expr {$x + 0.3}] [expr {$y + 0.085}]
     rect li [expr {$x - 0.45}] [expr {$y - 0.085}] [expr {$x - 0.3}] [expr {$y + 0.085}]
     rect li [expr {$x + 0.3}] [expr {$y - 0.085}] [expr {$x + 0.45}] [expr {$y + 0.085}]
     rect viali [expr {$x - 0.2}] [expr {$y - 0.085}] [expr {$x + 0.2}] [expr {$y + 0.085}]
     via1pad $x $y
-    stub vdd $k $side $x $y
+    stub $net $k $side $x $y
 }
 
-# isolated p-wells: deep n-well with its n-well ring tied to vdd, and an
-# n-well moat that parts the centre device's well from the outer eight
+# isolated p-wells: deep n-well with its n-well ring, and an n-well moat
+# that parts the centre device's well from the outer eight
 set y0 [expr {$rowy(2) - 21.05 - 0.3 - 1.03}]
 set y1 [expr {$rowy(4) + 21.05 + 0.3 + 1.03}]
-foreach cx $wellx {
+foreach cx $wellx net $wellnet {
     set x0 [expr {$cx - $lvtpitch - 2.98 - 0.3 - 1.03}]
     set x1 [expr {$cx + $lvtpitch + 2.98 + 0.3 + 1.03}]
     rect dnwell $x0 $y0 $x1 $y1
@@ -359,14 +365,14 @@ foreach cx $wellx {
     rect nwell [expr {$mx0 - 1.0}] $my0 $mx0 $my1
     rect nwell $mx1 $my0 [expr {$mx1 + 1.0}] $my1
 
-    # vdd taps all round the ring, and in the moat
-    ntap [expr {$cx + 1.8}] [expr {$y0 + 0.315}] 2 d
-    ntap [expr {$cx + 1.8}] [expr {$y1 - 0.315}] 5 u
+    # taps all round the ring, and in the moat
+    ntap $net [expr {$cx + 1.8}] [expr {$y0 + 0.315}] 2 d
+    ntap $net [expr {$cx + 1.8}] [expr {$y1 - 0.315}] 5 u
     foreach row {2 3 4} {
-        ntap [expr {$x0 + 0.315}] $rowy($row) 5 u
-        ntap [expr {$x1 - 0.315}] $rowy($row) 5 u
+        ntap $net [expr {$x0 + 0.315}] $rowy($row) 5 u
+        ntap $net [expr {$x1 - 0.315}] $rowy($row) 5 u
     }
-    ntap [expr {$cx - 1.8}] [expr {$my0 - 0.5}] 3 d
+    ntap $net [expr {$cx - 1.8}] [expr {$my0 - 0.5}] 3 d
 }
 
 # tracks out to the buses
