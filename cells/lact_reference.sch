@@ -318,7 +318,7 @@ C {lab_pin.sym} 740 1680 2 0 {name=l229 lab=g4}
 C {lab_pin.sym} 700 1650 0 0 {name=l230 lab=fd}
 C {lab_pin.sym} 740 1620 2 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 740 1650 2 0 {name=l232 lab=vdd}
-T {The x clamp takes 8 uA from pbias against three 1 uA drains, and its W=2 L=0.15 shunt holds x one Vsg above g1. The surplus charges the drawn p-wells at wake.} 1000 1590 0 0 0.22 0.22 {}
+T {The x clamp takes 8 uA from pbias against three 1 uA drains, and its W=10 L=0.15 shunt holds x one Vsg above g1. The surplus charges the drawn p-wells at wake. The shunt keeps the density of a W=2 device at 1 uA, so x and vref stay where a 4 uA clamp put them.} 1000 1590 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1650 0 0 {name=M59 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 1680 2 0 {name=l233 lab=x}
 C {lab_pin.sym} 980 1650 0 0 {name=l234 lab=pb}
@@ -359,7 +359,7 @@ C {lab_pin.sym} 1860 1680 2 0 {name=l313 lab=x}
 C {lab_pin.sym} 1820 1650 0 0 {name=l314 lab=pb}
 C {lab_pin.sym} 1860 1620 2 0 {name=l315 lab=vdd}
 C {lab_pin.sym} 1860 1650 2 0 {name=l316 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1770 0 0 {name=M63 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1770 0 0 {name=M63 L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 1800 2 0 {name=l249 lab=vss}
 C {lab_pin.sym} 980 1770 0 0 {name=l250 lab=g1}
 C {lab_pin.sym} 1020 1740 2 0 {name=l251 lab=x}

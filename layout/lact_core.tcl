@@ -198,7 +198,7 @@ set prow {
     M61 pfet_01v8 4 4 {x pb vdd vdd}       M62 pfet_01v8 4 4 {x pb vdd vdd}
     M75 pfet_01v8 4 4 {x pb vdd vdd}       M76 pfet_01v8 4 4 {x pb vdd vdd}
     M77 pfet_01v8 4 4 {x pb vdd vdd}       M78 pfet_01v8 4 4 {x pb vdd vdd}
-    M63 pfet_01v8 2 0.15 {vss g1 x x}      M64 pfet_01v8 1 0.15 {pdb pd vdd vdd}
+    M63 pfet_01v8 10 0.15 {vss g1 x x}     M64 pfet_01v8 1 0.15 {pdb pd vdd vdd}
     M69 pfet_01v8 1 0.5 {pb pdb vdd vdd}   M70 pfet_01v8 1 0.5 {fa pdb vdd vdd}
     M71 pfet_01v8 1 0.5 {fc pdb vdd vdd}   M72 pfet_01v8 1 0.5 {fd pdb vdd vdd}
 }
