@@ -203,6 +203,7 @@ C {lab_pin.sym} 1180 260 0 0 {name=l142 lab=g4}
 C {lab_pin.sym} 1220 290 2 0 {name=l143 lab=t2}
 C {lab_pin.sym} 1220 260 2 0 {name=l144 lab=t2}
 T {8-unit drains sit on x rather than vdd, so barrier lowering does not move Vref with the supply.} 200 1000 0 0 0.22 0.22 {}
+T {In the layout each group's deep n-well ties to its own gate net (t3, g2, g3, g4), so the 0.43 pF to the p-well does not load the follower's source.} 200 1025 0 0 0.22 0.22 {}
 T {Sinks are two nfet_01v8 W=8 L=4 in series at about 1 uA from nbias. Only their ratios matter.} 0 1140 0 0 0.22 0.22 {}
 T {t1 and t2 take two sinks each because a 1-unit source shares the node} 0 1165 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M37 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -317,7 +318,7 @@ C {lab_pin.sym} 740 1680 2 0 {name=l229 lab=g4}
 C {lab_pin.sym} 700 1650 0 0 {name=l230 lab=fd}
 C {lab_pin.sym} 740 1620 2 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 740 1650 2 0 {name=l232 lab=vdd}
-T {The x clamp takes 4 uA from pbias against three 1 uA drains, and its W=2 L=0.15 shunt holds x one Vsg above g1.} 1000 1590 0 0 0.22 0.22 {}
+T {The x clamp takes 8 uA from pbias against three 1 uA drains, and its W=10 L=0.15 shunt holds x one Vsg above g1. The surplus charges the drawn p-wells at wake. The shunt keeps the density of a W=2 device at 1 uA, so x and vref stay where a 4 uA clamp put them.} 1000 1590 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1650 0 0 {name=M59 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 1680 2 0 {name=l233 lab=x}
 C {lab_pin.sym} 980 1650 0 0 {name=l234 lab=pb}
@@ -338,7 +339,27 @@ C {lab_pin.sym} 1380 1680 2 0 {name=l245 lab=x}
 C {lab_pin.sym} 1340 1650 0 0 {name=l246 lab=pb}
 C {lab_pin.sym} 1380 1620 2 0 {name=l247 lab=vdd}
 C {lab_pin.sym} 1380 1650 2 0 {name=l248 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1770 0 0 {name=M63 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 1650 0 0 {name=M75 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1500 1680 2 0 {name=l301 lab=x}
+C {lab_pin.sym} 1460 1650 0 0 {name=l302 lab=pb}
+C {lab_pin.sym} 1500 1620 2 0 {name=l303 lab=vdd}
+C {lab_pin.sym} 1500 1650 2 0 {name=l304 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1650 0 0 {name=M76 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 1680 2 0 {name=l305 lab=x}
+C {lab_pin.sym} 1580 1650 0 0 {name=l306 lab=pb}
+C {lab_pin.sym} 1620 1620 2 0 {name=l307 lab=vdd}
+C {lab_pin.sym} 1620 1650 2 0 {name=l308 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 1650 0 0 {name=M77 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1740 1680 2 0 {name=l309 lab=x}
+C {lab_pin.sym} 1700 1650 0 0 {name=l310 lab=pb}
+C {lab_pin.sym} 1740 1620 2 0 {name=l311 lab=vdd}
+C {lab_pin.sym} 1740 1650 2 0 {name=l312 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 1650 0 0 {name=M78 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1860 1680 2 0 {name=l313 lab=x}
+C {lab_pin.sym} 1820 1650 0 0 {name=l314 lab=pb}
+C {lab_pin.sym} 1860 1620 2 0 {name=l315 lab=vdd}
+C {lab_pin.sym} 1860 1650 2 0 {name=l316 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1770 0 0 {name=M63 L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 1800 2 0 {name=l249 lab=vss}
 C {lab_pin.sym} 980 1770 0 0 {name=l250 lab=g1}
 C {lab_pin.sym} 1020 1740 2 0 {name=l251 lab=x}

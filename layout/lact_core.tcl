@@ -193,7 +193,9 @@ set prow {
     M57 pfet_01v8 8 16 {fd fd vdd vdd}     M58 pfet_01v8 8 16 {g4 fd vdd vdd}
     M59 pfet_01v8 4 4 {x pb vdd vdd}       M60 pfet_01v8 4 4 {x pb vdd vdd}
     M61 pfet_01v8 4 4 {x pb vdd vdd}       M62 pfet_01v8 4 4 {x pb vdd vdd}
-    M63 pfet_01v8 2 0.15 {vss g1 x x}      M64 pfet_01v8 1 0.15 {pdb pd vdd vdd}
+    M75 pfet_01v8 4 4 {x pb vdd vdd}       M76 pfet_01v8 4 4 {x pb vdd vdd}
+    M77 pfet_01v8 4 4 {x pb vdd vdd}       M78 pfet_01v8 4 4 {x pb vdd vdd}
+    M63 pfet_01v8 10 0.15 {vss g1 x x}     M64 pfet_01v8 1 0.15 {pdb pd vdd vdd}
     M69 pfet_01v8 1 0.5 {pb pdb vdd vdd}   M70 pfet_01v8 1 0.5 {fa pdb vdd vdd}
     M71 pfet_01v8 1 0.5 {fc pdb vdd vdd}   M72 pfet_01v8 1 0.5 {fd pdb vdd vdd}
 }
@@ -256,10 +258,15 @@ foreach p $placed {
         if {![info exists chan($k)] || [lsearch -exact $chan($k) $net] < 0} { lappend chan($k) $net }
     }
 }
-# the deep n-well rings and moats tie to vdd below the lvt rows
-lappend chan(2,d) vdd
-lappend chan(3,d) vdd
-lappend chan(5,u) vdd
+# Each deep n-well, with its ring and moat, ties to the gate of its 8-unit
+# group rather than to vdd. Its 0.43 pF to the group's p-well then rides
+# on the follower's own gate, where it adds no load to the source.
+set wellnet {t3 g2 g3 g4}
+foreach net $wellnet {
+    foreach k {2,d 3,d 5,u} {
+        if {![info exists chan($k)] || [lsearch -exact $chan($k) $net] < 0} { lappend chan($k) $net }
+    }
+}
 
 # row and channel heights
 set rowhalf {}
@@ -322,21 +329,21 @@ foreach p $placed {
     stub $b $row d $x [expr {$y - $ry}]
 }
 
-proc ntap {x y k side} {
+proc ntap {net x y k side} {
     rect nsd [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
     rect nsc [expr {$x - 0.3}] [expr {$y - 0.085}] [expr {$x + 0.3}] [expr {$y + 0.085}]
     rect li [expr {$x - 0.45}] [expr {$y - 0.085}] [expr {$x - 0.3}] [expr {$y + 0.085}]
     rect li [expr {$x + 0.3}] [expr {$y - 0.085}] [expr {$x + 0.45}] [expr {$y + 0.085}]
     rect viali [expr {$x - 0.2}] [expr {$y - 0.085}] [expr {$x + 0.2}] [expr {$y + 0.085}]
     via1pad $x $y
-    stub vdd $k $side $x $y
+    stub $net $k $side $x $y
 }
 
-# isolated p-wells: deep n-well with its n-well ring tied to vdd, and an
-# n-well moat that parts the centre device's well from the outer eight
+# isolated p-wells: deep n-well with its n-well ring, and an n-well moat
+# that parts the centre device's well from the outer eight
 set y0 [expr {$rowy(2) - 21.05 - 0.3 - 1.03}]
 set y1 [expr {$rowy(4) + 21.05 + 0.3 + 1.03}]
-foreach cx $wellx {
+foreach cx $wellx net $wellnet {
     set x0 [expr {$cx - $lvtpitch - 2.98 - 0.3 - 1.03}]
     set x1 [expr {$cx + $lvtpitch + 2.98 + 0.3 + 1.03}]
     rect dnwell $x0 $y0 $x1 $y1
@@ -355,14 +362,14 @@ foreach cx $wellx {
     rect nwell [expr {$mx0 - 1.0}] $my0 $mx0 $my1
     rect nwell $mx1 $my0 [expr {$mx1 + 1.0}] $my1
 
-    # vdd taps all round the ring, and in the moat
-    ntap [expr {$cx + 1.8}] [expr {$y0 + 0.315}] 2 d
-    ntap [expr {$cx + 1.8}] [expr {$y1 - 0.315}] 5 u
+    # taps all round the ring, and in the moat
+    ntap $net [expr {$cx + 1.8}] [expr {$y0 + 0.315}] 2 d
+    ntap $net [expr {$cx + 1.8}] [expr {$y1 - 0.315}] 5 u
     foreach row {2 3 4} {
-        ntap [expr {$x0 + 0.315}] $rowy($row) 5 u
-        ntap [expr {$x1 - 0.315}] $rowy($row) 5 u
+        ntap $net [expr {$x0 + 0.315}] $rowy($row) 5 u
+        ntap $net [expr {$x1 - 0.315}] $rowy($row) 5 u
     }
-    ntap [expr {$cx - 1.8}] [expr {$my0 - 0.5}] 3 d
+    ntap $net [expr {$cx - 1.8}] [expr {$my0 - 0.5}] 3 d
 }
 
 # tracks out to the buses
