@@ -17,11 +17,11 @@ HERE = Path(__file__).resolve().parent
 # ----------------------------------------------------------------------------
 IX0             = 0.84     # uA, full-scale reference of every output
 REFERENCE_W     = 4 * IX0  # nbias mirrors 1 uA per 4 um at L = 4
-LINE_GAIN       = 4        # each line diode runs at this multiple of IX0
+LINE_GAIN       = 8        # each line diode runs at this multiple of IX0
 FINGER_W        = 0.5      # every DAC device is fingers of 0.5/4, one model bin
 UNIT_L          = 4
-MAIN_FINGERS    = 4        # a main unit, IX0/64, is four fingers
-REPLICA_FINGERS = 3        # a replica unit is three fingers, so the copy ratio is 3/4
+MAIN_FINGERS    = 6        # a main unit, IX0/64, is six fingers
+REPLICA_FINGERS = 5        # a replica unit is five fingers, so the copy ratio is 5/6
 CASCODE_L       = 1
 SWITCH_W        = 0.42
 SWITCH_L        = 0.15

@@ -14,7 +14,7 @@ C {ipin.sym} -300 -260 0 0 {name=p2 lab=rp}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=sn}
 C {opin.sym} -300 -220 0 0 {name=p4 lab=outp}
 C {opin.sym} -300 -200 0 0 {name=p5 lab=outn}
-C {ipin.sym} -300 -180 0 0 {name=p6 lab=nbias}
+C {ipin.sym} -300 -180 0 0 {name=p6 lab=ix}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MRD L=9 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -71,20 +71,18 @@ C {lab_pin.sym} 320 230 0 0 {name=l30 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=h}
 T {level at Iq, matches MF} 240 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MQ1 L=4 W=6.67 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MQ1 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 170 0 0 {name=l33 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 620 230 0 0 {name=l34 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 580 200 0 0 {name=l35 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 580 200 0 0 {name=l35 sig_type=std_logic lab=ix}
 C {lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {Iq near 0.8 uA, two in series for headroom at ss_cold} 540 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MQ2 L=4 W=6.67 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 170 0 0 {name=l37 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 920 230 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 200 0 0 {name=l39 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {Iq stack} 840 245 0 0 0.15 0.15 {}
+T {Iq = IX, copy of the first integrator's IX sink} 540 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=RQ W=0.35 L=193 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 170 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 230 0 0 {name=l38 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 880 200 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {degeneration as RDSXD} 840 245 0 0 0.15 0.15 {}
 C {capa.sym} 1500 200 0 0 {name=Cw_sn m=1 value=20f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1500 170 0 0 {name=l45 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1500 230 0 0 {name=l46 sig_type=std_logic lab=vss}

@@ -29,8 +29,8 @@ T {outp} -75 75 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=outn dir=out}
 L 4 -100 100 -80 100 {}
 T {outn} -75 95 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=nbias dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=ix dir=in}
 L 4 -100 120 -80 120 {}
-T {nbias} -75 115 0 0 0.15 0.15 {}
+T {ix} -75 115 0 0 0.15 0.15 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 85 -35 0 0 0.2 0.2 {}

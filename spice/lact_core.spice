@@ -29,7 +29,7 @@ xdac   vdd vss en nbias boost d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 * ----------------------------------------------------------------------------
 xrgcp  vdd vss inp vcm rp ampp ampp nbias pbias  lact_rgc
 xrgcn  vdd vss inn vcm sn ampn ampn nbias pbias  lact_rgc
-xsplit vdd vss rp sn a1n a1p nbias  lact_split
+xsplit vdd vss rp sn a1n a1p o1x  lact_split
 
 * int1 halves drive int2 together; int2 halves split between the outputs
 xint1  vdd vss a1p a1n e1p e1n a2p a2p a2n a2n
