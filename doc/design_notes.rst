@@ -97,6 +97,51 @@ moment and settles with a time constant near 1.5 us into the first ramp. The
 project's ramp_start row (0.5%) is still missed; repeating the boost sinks
 instead of widening them made it worse (0.83 to 1.46%) and was not kept.
 
+2.5 Ramp error measured against the wrong reference
+---------------------------------------------------
+The first ramp-start figure compared the replica current at the start and
+the end of each ramp, so it measured drift within a ramp and missed an error
+that stays for the whole ramp. The cal bench now takes the replica current
+averaged over each ramp and vref at each fire, and compares them with static
+operating points of the same circuit at the six trial codes of the search
+(rst and run held high, pd low). The largest of the twelve errors is
+ramp_err_pct. On the circuit before the class-AB split it gave 0.35% at tt
+(codes 32, 48, 40, 36, 34 and 33), inside the 0.5% of the ramp_start row,
+against the 0.88% that the drift figure had shown.
+
+2.6 Replica trim by length
+--------------------------
+The replica was first trimmed against the main outputs by drawing its units
+longer (L = 4.85 um against 4 um). The copy ratio at code 0 then came out
+0.757 at tt, 0.752 at ss_cold and 0.856 at ff_hot, a spread of 13%, because
+the longer device sits in another model bin. Two fingers in series gave
+0.869, 0.844 and 0.869. Every DAC device is now a finger of L = 4 um, a main
+unit being four fingers and a replica unit three, so the ratio is 3/4 by
+construction: 0.7638, 0.7629 and 0.7640 at code 0, and 0.7546, 0.7540 and
+0.7550 at code 63 (benches/replica_headroom.sp, schematic). The residue with
+the code is the half unit that makes the search round.
+
+2.7 Replica cascodes at ss_cold
+-------------------------------
+With the three-finger replica units the replica cascodes kept only 22 to
+47 mV of Vds - Vdsat at ss_cold and code 63, with the ramp at 0.4 V. The
+cascode-line diode MPC is now W/L 32/8, which raises vdc at ss_cold from
+0.245 to 0.361 V, and the smallest replica margin there is 123 mV (replica
+bench, rows replica_headroom and replica_headroom_low).
+
+2.8 Output kicked at ready when unused units stop
+-------------------------------------------------
+Once the code is held, the units of every bit that is off are switched off
+instead of feeding the dump. Their gate charge kicked vdc by +174 mV and vdp
+by +12 mV, which took 1.5 to 1.9 us to recover, and the output was still
+1.1% off at ready (late_settle_us 0.24 us at tt and 1.02 us at ff_hot in the
+wake bench). Asserting boost during the settling phase was tried and not
+kept, because the boost diode sits 6 mV below the line on vdp and 48 mV on
+vdc, so ending the boost kicked the output by 7.6%. Both line diodes and
+their sinks now run at four times IX0, which holds the lines stiff enough
+that late_settle_us is 0 at tt, ss_cold and ff_hot. It costs about 9 uW at
+tt.
+
 3. Bias and start-up
 ====================
 
@@ -132,6 +177,20 @@ With pbias feeds and nbias sinks the ratio of the two lines entered vref
 with a weight of six. Every loop current now comes from nbias, with one
 PMOS mirror per feed, and the 8-unit drains sit on a clamped node so that
 barrier lowering does not move vref with the supply.
+
+3.5 Nodes left floating in power-down
+-------------------------------------
+After a calibration and a sleep with the DC input still applied, the first
+wake bench with the integrator discharge switches drew 125 nA at tt 28 us
+into the sleep, 45 nA in each integrator. The DAC outputs feed the
+integrators' diode gates and floated, so each loop kept conducting through
+the discharge switches with a 1/t decay. Each DAC output now has an
+nfet_01v8 pull-down (W/L 0.42/0.5) gated by the inverted en, and the
+replica output, which had floated up to 2.05 V, is pulled to vdd. The
+preamplifier's four-device bleed stack had inner nodes at 2.09 V and is now
+one device (W/L 4/15.5), which moved its gain from 8.87 to 8.92 and its
+bandwidth from 7.33 to 7.29 MHz at tt (block deck, not rerun at the other
+corners). The sleep figure was 19.0 nA at tt after this fix and is 19.9 nA on the present revision (wake bench, schematic with drawn caps and reference).
 
 4. Comparator
 =============
@@ -211,24 +270,228 @@ ngspice only warns when it cannot open the .vvp image. The benches check
 for the image and fail, and the co-simulation make target fails on any
 error or missing figure.
 
-7. Open problems
-================
+7. Class-AB integrators
+=======================
 
-7.1 Noise
----------
+7.1 Noise of the class-A input
+------------------------------
 Each loop device adds shot noise that reaches the input with a gain of about
-(Iin + IA) / IA, because the input diode carries the class-A bias as well as
+(Iin + IA) / IA, because the input diode carried the class-A bias as well as
 IA. With Ik = 1.6 uA and IA = 1.2 uA the loop devices of the first
 integrator alone came to about 190 uV, and cal gave 487 uV rms at tt. In a
-first attempt each RGC now takes 1 uA (Isub) out of its output ahead of the
-integrator, which leaves 0.1 uA in the input diode at full scale with the
-common mode 20 mV off on the lowest resistor and code 18. The noise fell to
-416 uV at tt, with the IB trim moved to 1.12 IA to keep the gain centred.
-The row is still missed by a factor of two; it needs a class-AB input
-stage or more current.
+first attempt each RGC took 1 uA (Isub) out of its output ahead of the
+integrator, which brought the noise to 416 uV at tt. The input stage is now
+class AB: a split (lact_split) turns the two RGC currents into two positive
+currents with a small idle value, IA is taken back out of each input diode,
+and the second integrator takes the first one's output currents through
+pfet_01v8 mirrors. At the first trial, with the idle current of the
+first integrator's outputs near 0.3 uA, cal gave 177 uV at tt.
 
-7.2 Enabled power
+7.2 THD against the idle current
+--------------------------------
+At an idle current of 0.33 uA in the first integrator's outputs THD was
+-30 dBc at code 32, because the loops sit in moderate inversion (gm/Id of
+24 to 27 against 33 in weak inversion) and the class-AB nodes are slow at
+low current. Doubling the idle current gave -38.5 dBc and 214 uV, and
+tripling it -41.4 dBc and 256 uV. Doubling the loop device widths made THD
+worse (-26.7 dBc) and was not kept. The split's idle current was set near
+0.8 uA, which gives 0.5 uA in the first integrator's outputs.
+
+7.3 Bias sink noise
+-------------------
+With the class-AB input, most of the remaining noise came from the
+integrators' IA, IB and IX sinks. Each sink and its diode are now
+degenerated by about 180 kOhm of res_high_po (0.15 V at IX), which brought
+the noise at tt to 203 uV with the split's idle current from nbias. Halving
+the resistors gave 207.5 uV and a gain of +0.80 dB at tt, and was not kept.
+Degenerating the output mirror did not lower the noise and was reverted.
+
+7.4 Cutoff tracking over the corners
+------------------------------------
+With the class-AB integrators the calibrated cutoff no longer follows the
+replica over the corners. At tt the cutoff rose only from 152 to 229 and
+275 kHz for codes 0, 32 and 63, while IX rose from 0.46 to 0.93 and
+1.37 uA (exactly in proportion to the code), because the idle current adds
+to the pole and did not scale with IX. With the split's idle current from
+nbias and the replica at 3/4, cal gave 193 to 255 kHz over the corners
+(ff_cold 255 kHz, code 11). The replica trimmed by length (L = 4.55 um)
+gave 173 to 259 kHz. The split's idle current is now a copy of the first
+integrator's IX sink, so the idle currents follow IX, which gave 195 to
+244 kHz before centring. A smaller idle current tracks better (IX/4 gave
+-7% at ss_hot and +9% at ff_cold against tt) but THD fell to -24 dBc.
+Wider loop units (W = 120 um) tracked ff_cold within 2% but not ss_hot
+(-11%), and would need the reference redrawn with the same unit.
+
+After centring (note 7.5) cal gives 183.3 kHz at ss_hot and 223.3 kHz at
+ff_cold, so the cutoff row is still missed at two corners. The crossings
+(section 9) show that the residual follows the capacitor corner rather
+than the transistors: ss with resistors and capacitors low gives 223.9 kHz
+and ff with them high 183.4 kHz. At tt, resistors high with capacitors low
+give 213.8 kHz and resistors low with capacitors high 188.4 kHz (full
+calibrations from the cal bench's own steps, not kept as runs). The RGC's
+loop crosses unity at 186 to 279 kHz, beside fc, so its input impedance
+shapes the response: at code 19 and tt the cutoff moves by -3.6% and +3.7%
+for the Miller capacitor 20% larger and smaller, and that capacitor is MIM.
+A faster RGC (tail current doubled to 1 uA, Miller capacitor 1.4 pF, loop
+unity near 500 kHz, phase margin 51 to 66 degrees) did not narrow the
+spread (201.5 to 242.6 kHz, with peaking at ff_hot) and was not kept. The
+row stays open with these four recorded attempts; the next step is an RGC
+whose loop is well above fc and well damped, or a replica that sees the
+RGC's roll-off.
+
+7.5 Centring at typical
+-----------------------
+With the idle current following IX, tt calibrated to code 25 and 215 kHz.
+The DAC's main unit is now six fingers and the replica unit five, a copy
+ratio of 5/6, which puts tt at code 19 and 201 kHz. The larger DAC gate
+area slowed the lines after the boost, so the first ramp's copy current
+rose from 0.48 to 0.77 uA and ramp_err_pct reached 13.8%. Running both
+line diodes at eight times IX0 instead of four brings it to 0.24% at tt.
+The heavier lines also recover more slowly from the kick of note 2.8, and
+the output at ss_hot (code 33) now settles 0.13 us after ready, so the
+settled_at_ready row is open again at that corner.
+
+7.6 Cutoff budget
 -----------------
-wake gives 114 uW against the 90 uW limit at tt. Of about 63 uA, the DAC
-draws 25 uA, of which 7 uA is steered to the dump, the integrators 26 uA
-and the input stages 10 uA. The pole per microampere of IX (note 1.4) sets most of it.
+The calibrated cutoff is designed to within 5% of 200 kHz at every corner,
+which leaves 3% of the 8% limit to mismatch. The budget below keeps the
+terms of the plan, with the reference's slope term at 2%, beside what the
+runs of this revision show.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - budget
+     - seen
+   * - half an LSB at the lowest used code
+     - 1.3%
+     - code 6 at ff_cold, 1.3%
+   * - load pole and RGC input impedance (not calibrated)
+     - 2.8%
+     - 3.7% for a 20% change of the RGC's MIM Miller capacitor (note 7.4)
+   * - slope of the reference against the loops
+     - 2.0%
+     - not separated from the other terms
+   * - replica current and vref during the ramps
+     - 0.5%
+     - 0.46% at ff_hot (ramp_err_pct)
+   * - copy and capacitor ratios, parasitics
+     - 1.0%
+     - replica ratio 5/6 within 0.1% over the corners; drawn array 0.3% low
+   * - total at the corners
+     - 5% design target
+     - -8.4% at ss_hot and +11.6% at ff_cold against 200 kHz
+
+The corner total exceeds the budget because of the terms that the
+calibration does not see, so the row is open (note 7.4).
+
+8. Layout
+=========
+
+8.1 Wiring capacitance over the MIM plates
+------------------------------------------
+The first drawn array ran metal4 over the whole metal3 bottom plate of every
+unit. Magic's extraction counts that overlap as wiring, about 0.58 pF on
+each integrator node (4.2 pF in all, 7% of the array), although the top
+plate screens it in silicon, and the cal bench at tt moved from code 33 to
+37 with the cutoff before calibration 4% low. Each unit now has a 4 x 4 um
+top-plate contact, and the bottom plate is one strip a row joined at the
+left, so no wiring channel has a plate under it. The extraction gives
+1.5 pF of wiring, and the cal bench at tt gives code 34 and 194.1 kHz
+(190.5 kHz at code 32) against the schematic's code 33 and 194.4 kHz. These
+figures come from `signoff sim signoff/lact.toml cal --corner tt` with the
+extracted lact_caps and lact_reference, on the signal path before the
+class-AB split. The replica ratio comes out 0.3% low on the drawn array
+(0.7475 to 0.7480 over the corners), because the integrator groups have five
+trunks for eight units and the replica three for six.
+
+9. Crossings
+============
+
+`make crossings` runs the rgc, wake and cal benches once at four corners
+that the specification's ranges allow beyond the sign-off set, and the
+comparator's offset with five mismatch samples. It is kept out of CI
+because it takes about ten minutes. The corners are ss at 1.98 V and
+-40 C with resistors and capacitors high (ss_cold_hv), ff at 1.62 V and
+85 C with them low (ff_hot_lv), ss at 1.62 V and -40 C with them low
+(ss_rc_low) and ff at 1.98 V and 85 C with them high (ff_rc_high). The
+figures below are from that target on the revision of section 7.5, with the
+drawn lact_caps and lact_reference extracted and every other cell from its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (row)
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_rc_low
+     - ff_rc_high
+   * - calibrated code
+     - 14
+     - 22
+     - 5
+     - 35
+   * - cutoff, kHz (184 to 216)
+     - 192.6
+     - 210.1
+     - 223.9, missed
+     - 183.4, missed
+   * - DC gain, dB (-1 to +1)
+     - +0.52
+     - -0.11
+     - +0.45
+     - -0.82
+   * - THD, dBc (at most -40)
+     - -43.6
+     - -38.9, missed
+     - -37.2, missed
+     - -46.5
+   * - ramp error, % (at most 0.5)
+     - 0.07
+     - 0.33
+     - 0.16
+     - 0.25
+   * - enabled power, uW (90 at tt)
+     - 92.2
+     - 76.7
+     - 70.6
+     - 104.0
+   * - power-down, nA (50 at tt)
+     - 16.9
+     - 390.3
+     - 9.9
+     - 760.3
+   * - settled at ready, us late (0)
+     - 0
+     - 0
+     - 0
+     - 0.64, missed
+   * - second wake, code change (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - RGC loop gain, dB (at least 40)
+     - 48.6
+     - 47.0
+     - 49.6
+     - 46.4
+   * - RGC phase margin, deg (at least 45)
+     - 75.8
+     - 65.5
+     - 68.0
+     - 70.8
+   * - comparator trip sigma/mean, 5 samples (1.5%)
+     - met
+     - met
+     - 0.76%
+     - met
+
+Enabled power, power-down and noise are specified at tt only; the hot
+corners' power-down figures are leakage, already there from cold. The
+cutoff and THD misses are those of notes 7.2 and 7.4 and stand in
+signoff/pending. The output at ff_rc_high settles 0.64 us after ready, at
+code 35. Its cause has not been traced, and it is listed in signoff/pending
+as a crossing case.

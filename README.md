@@ -6,78 +6,119 @@
 
 LACT is a self-calibrating, current-mode anti-alias low-pass filter for the
 sensor inputs of a low-power microcontroller on SKY130. Each input feeds a
-100 kOhm res_high_po resistor into a regulated-cascode virtual ground, whose
-class-A current drives two weak-inversion MOS log-domain lossy integrators in
-cascade. A 6-bit current DAC sets the integrators' bias currents IA, IB and IX
-from one code, so the DC gain stays at 0 dB while the poles move. On every
-wake from power-down a replica capacitor is charged by a copy of IX for four
-clock periods and compared with a reference of four stacked lvt pairs
-(4 ln8 nVT); a SystemVerilog successive-approximation controller searches the
-code that puts the cutoff at 200 kHz against the 1 MHz system clock.
+100 kOhm res_high_po resistor into a regulated-cascode virtual ground. A
+class-AB split turns the two RGC currents into two positive currents with
+a small idle value that follows IX, and these drive two weak-inversion MOS
+log-domain lossy integrators in cascade. A 6-bit current DAC sets the
+integrators' bias currents IA, IB and IX from one code, so the DC gain stays
+at 0 dB while the poles move. On every wake from power-down a replica
+capacitor is charged by a copy of IX for four clock periods and compared
+with a reference of four stacked lvt pairs (4 ln8 nVT); a SystemVerilog
+successive-approximation controller searches the code that puts the cutoff
+at 200 kHz against the 1 MHz system clock.
 
 ## 1. Block diagram
 
 The signal path runs left to right; the calibration loop sits below it.
 
 ```
- inp ─ 100k ─┐                                               ┌─ 100k ─ vcm
-             RGC ─► integrator 1 ─► integrator 2 ─► output ──┤          outp, outn
- inn ─ 100k ─┘        ▲ IA IB IX        ▲ IA IB IX           └─ 100k ─ vcm
-                      │                 │
- iref ─► bias ─► DAC ─┴─────────────────┴─► replica copy ─► Crep ramp ─┐
-                  ▲                                                    ▼
+ inp ─ 100k ─┐                                                     ┌─ 100k ─ vcm
+             RGC ─► split ─► integrator 1 ─► integrator 2 ─► output ┤         outp, outn
+ inn ─ 100k ─┘                 ▲ IA IB IX      ▲ IA IB IX          └─ 100k ─ vcm
+                               │               │
+ iref ─► bias ─► DAC ──────────┴───────────────┴─► replica copy ─► Crep ramp ─┐
+                  ▲                                                           ▼
                   │ code[5:0]          reference 4 ln8 nVT ─► preamp ─► StrongARM latch
- clk, en ─► controller (SAR, d_cosim) ◄──────────────────────────────── cmp
+ clk, en ─► controller (SAR, d_cosim) ◄───────────────────────────────────── cmp
                   │
                   └─► ready, code[5:0]
 ```
 
 ## 2. Results
 
-All figures below come from `signoff run signoff/lact.toml` on the schematic
-(xschem netlists with estimated wire loads, no layout), at the five corners
-of the locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C).
+The figures below come from `signoff sim signoff/lact.toml` runs of the cal,
+wake, rgc and replica benches on this revision, at the five corners of the
+locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). lact_caps and
+lact_reference are simulated from their extracted layouts, every other cell
+from its schematic with estimated wire and well loads. The offset bench ran
+its 30 mismatch samples at tt. `signoff run signoff/lact.toml` in CI runs
+every bench at every corner and is the record.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| cutoff after calibration | 184 to 216 kHz | 194.4 | 184.5 (ss_hot) | met |
-| enable to settled output | at most 60 us | 50.5 | 50.5 (ss_cold) | met |
-| DC gain after calibration | -1 to +1 dB | -0.03 | -0.50 (ss_cold) | met |
-| THD at 50 kHz, half-bias peak | at most -40 dBc | -47.0 | -44.8 (ff_hot) | met |
-| input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 416 | tt only | open |
-| enabled power | at most 90 uW | 114 | tt only | open |
-| power-down supply current | at most 50 nA | 6.9 | tt only | met |
-| comparator trip sigma/mean, 30 samples | at most 1.5% | 0.68% | tt only | met |
-| RGC loop gain at 1 kHz | at least 40 dB | 49.2 | 47.6 (ss_hot) | met |
-| RGC phase margin | at least 45 deg | 68.4 | 62.5 (ff_hot) | met |
+| cutoff after calibration | 184 to 216 kHz | 201.2 | 183.3 (ss_hot), 223.3 (ff_cold) | open |
+| enable to settled output | at most 60 us | 50.5 | 50.6 (ss_hot) | met |
+| DC gain after calibration | -1 to +1 dB | +0.33 | +0.77 (ff_cold) | met |
+| THD at 50 kHz, half-bias peak | at most -40 dBc | -41.7 | -37.9 (ff_cold) | open |
+| input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 189.9 | tt only | met |
+| enabled power | at most 90 uW | 84.2 | tt only | met |
+| power-down supply current | at most 50 nA | 19.9 | tt only | met |
+| comparator trip sigma/mean, 30 samples | at most 1.5% | 0.64% | tt only | met |
+| RGC loop gain at 1 kHz | at least 40 dB | 47.8 | 46.2 (ss_hot) | met |
+| RGC phase margin | at least 45 deg | 69.4 | 64.9 (ff_hot) | met |
 | controller bench failures, unknowns after reset | 0 | 0, 0 | RTL | met |
 | controller flow: violations, slack slow / fast | 0, at least 0 ns | 0, 0.35 / 0.18 | sky130hd | met |
 | model against transistors | at most 3% | | | not built |
 
 The cutoff before calibration (code 32) and after it is given below for
-each corner, from the cal bench of the same run.
+each corner, from the same cal runs, with the idle output current Io of
+each integrator's p side.
 
-| corner | code 32, kHz | calibrated code | calibrated, kHz |
+| corner | code 32, kHz | calibrated code | calibrated, kHz | Io int1, uA | Io int2, uA |
+|---|---|---|---|---|---|
+| tt | 231.3 | 19 | 201.2 | 0.46 | 0.32 |
+| ss_cold | 224.8 | 15 | 191.3 | 0.40 | 0.28 |
+| ss_hot | 181.6 | 33 | 183.3 | 0.58 | 0.41 |
+| ff_cold | 313.1 | 6 | 223.3 | 0.35 | 0.25 |
+| ff_hot | 237.1 | 22 | 215.4 | 0.49 | 0.35 |
+
+The class-AB idle current adds to each integrator's pole, so the cutoff
+follows IX with less than unit slope and the calibration corrects only part
+of the spread before it (design notes, section 7.4). The project's own rows
+hold the cases of the reviews, as below.
+
+| project row | limit | figure | source |
 |---|---|---|---|
-| tt | 192.6 | 33 | 194.4 |
-| ss_cold | 196.4 | 31 | 194.1 |
-| ss_hot | 159.7 | 50 | 184.5 |
-| ff_cold | 242.0 | 18 | 206.0 |
-| ff_hot | 194.4 | 33 | 196.3 |
+| replica current and vref during the ramps | at most 0.5% | 0.24% at tt, 0.46% at ff_hot | cal, schematic with drawn caps and reference |
+| output settled at ready | 0 us late | 0 at tt, 0.13 us at ss_hot (open) | wake |
+| common-gate current at full scale, common mode 20 mV off | at least 0.1 uA | 0.17 uA at ff_hot | rgc |
+| replica copy and cascode headroom, ramp at 0.4 V | at least 50 mV | 97 mV at ss_cold, code 63 | replica |
+| code of a second wake after a sleep | same code | same at tt, ss_cold, ff_hot | wake |
+| cutoff and THD, 8 mismatch samples at tt | 184 to 216 kHz, -40 dBc | 195.2 to 204.7 kHz; -41.7 to -36.1 dBc, one sample open | cal --samples 8 |
 
-The response after calibration at every corner and the wake at tt are
-plotted below (doc/plots.py draws both from the run's waveforms).
+The drawn cells have sign-off configurations of their own, whose rows are
+simulated on the extracted netlist only:
+
+| cell | row | limit | extracted figure |
+|---|---|---|---|
+| lact_caps | replica over integrator capacitance | 0.744 to 0.751 | 0.7475 to 0.7480 |
+| lact_reference | vref | 268 to 364 mV | 273.6 to 359.1 mV |
+| lact_reference | vref to vss after pd rises | at most 1 us | 0.30 to 0.73 us |
+| lact_reference | vref within 0.1% after pd falls | at most 10 us | 7.7 to 9.0 us |
+
+The layouts are drawn by layout/lact_core.tcl (Magic) and pictured by
+layout/render.py.
+
+![lact_caps](doc/lact_caps.png)
+
+![lact_reference](doc/lact_reference.png)
+
+The response after calibration at every corner and the wake at tt, drawn by
+doc/plots.py from an earlier run of the class-A circuit, are kept below
+until the plots are redrawn from the class-AB runs.
 
 ![response](doc/lact_response.png)
 
 ![wake](doc/lact_wake.png)
 
-Open rows stand in signoff/pending with their figures. The project's own
-rows hold the cases of the second review: the replica current and vref
-during each ramp (1.44% at ff_hot against 0.5%, open), the output settled
-at ready (met) and the common-gate current at full scale with the common
-mode 20 mV off (0.19 uA at ff_hot against 0.1 uA, met).
+In power-down every gate line, vref, the comparator nodes and the
+integrator capacitor nodes are pulled to a rail within 1 us, and the wake
+bench measures 6.5 nA from cold and 19.9 nA 20 to 30 us after en falls
+following a full calibration at tt. iref still flows in power-down, because
+it is supplied from outside the IP, so the system must switch it off
+together with en. Rows that are not met stand in
+signoff/pending with their figures and reasons.
 
 ## 3. Tools
 
@@ -90,6 +131,7 @@ Python packages, which `.ci/run` installs from requirements.txt.
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog 13 | controller in d_cosim and its testbenches |
 | xschem | leaf cell netlists |
+| Magic | layout of lact_caps and lact_reference (layout/lact_core.tcl) |
 | OpenROAD-flow-scripts, Yosys | controller flow on sky130hd |
 | SKY130 PDK ($PDK_ROOT/sky130A) | device models and standard cells |
 | Python 3.11 with numpy, pytest and matplotlib | command benches, measurements, tests, plots |
@@ -118,5 +160,7 @@ in signoff/pending, which `.ci/run` prints at the end.
 | lact_meas/ | measurements: cutoff, gain, THD, settling, noise, agreement |
 | tests/ | pytest tests, Icarus benches, test inputs in tests/cases/ |
 | flow/ | OpenROAD flow settings for the controller |
-| doc/ | design notes and the review table |
+| layout/ | lact_core.tcl, the Magic script of the drawn cells, and render.py for their pictures |
+| mk/, sweeps/ | make fragments: layout, and the crossings beyond the sign-off corners (`make crossings`) |
+| doc/ | design notes, the review table and the pictures |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
