@@ -185,12 +185,13 @@ wake bench with the integrator discharge switches drew 125 nA at tt 28 us
 into the sleep, 45 nA in each integrator. The DAC outputs feed the
 integrators' diode gates and floated, so each loop kept conducting through
 the discharge switches with a 1/t decay. Each DAC output now has an
-nfet_01v8 pull-down (W/L 0.42/0.5) gated by the inverted en, and the
-replica output, which had floated up to 2.05 V, is pulled to vdd. The
-preamplifier's four-device bleed stack had inner nodes at 2.09 V and is now
-one device (W/L 4/15.5), which moved its gain from 8.87 to 8.92 and its
-bandwidth from 7.33 to 7.29 MHz at tt (block deck, not rerun at the other
-corners). The sleep figure was 19.0 nA at tt after this fix and is 19.9 nA on the present revision (wake bench, schematic with drawn caps and reference).
+nfet_01v8 pull-down (W/L 0.42/0.5) gated by the inverted en, and the replica
+output, which had floated up to 2.05 V, is pulled to vdd. The preamplifier's
+four-device bleed stack had inner nodes at 2.09 V and is now one device (W/L
+4/15.5), which moved its gain from 8.87 to 8.92 and its bandwidth from 7.33
+to 7.29 MHz at tt (block deck, not rerun at the other corners). The sleep
+figure was 19.0 nA at tt after this fix and is 19.9 nA on the present
+revision (wake bench, schematic with drawn caps and reference).
 
 4. Comparator
 =============

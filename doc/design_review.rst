@@ -234,7 +234,7 @@ test that now covers it.
        so a second wake started off and its first ramp drifted by 1.2%.
      - minor
      - vref and every comparator node are pulled to a rail in power-down. On
-       the drawn reference vref reaches vss within 0.27 to 0.55 us over the
+       the drawn reference vref reaches vss within 0.30 to 0.72 us over the
        corners (row vref_pd of the reference's own configuration), and a
        second wake gives the same code as the first at tt, ss_cold and
        ff_hot.

@@ -36,7 +36,7 @@ def response():
     axes.set_ylim(-60, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential gain (dB)")
-    axes.set_title("LACT response after calibration, schematic")
+    axes.set_title("LACT response after calibration")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -44,14 +44,17 @@ def response():
 
 
 def wake():
-    time, (diff, ready, _) = read_real(RUNS / "wake" / "tt" / "wake_out.txt", count=3, single_scale=True)
+    time, (diff, ready, _, enable) = read_real(RUNS / "wake" / "tt" / "wake_out.txt", count=4,
+                                               single_scale=True)
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.plot(time * 1e6, diff * 1e3, label="outp - outn")
-    axes.plot(time * 1e6, ready / ready.max() * 50, label="ready (scaled)")
-    axes.axvline(10, color="grey", linewidth=0.5)
-    axes.set_xlabel("time (us), en rises at 10 us")
+    axes.plot(time * 1e6, ready / ready.max() * 150, label="ready (scaled)")
+    axes.plot(time * 1e6, enable / enable.max() * 120, label="en (scaled)")
+    # the search drives the output to its rails; the window shows the settled level
+    axes.set_ylim(-200, 200)
+    axes.set_xlabel("time (us)")
     axes.set_ylabel("mV")
-    axes.set_title("LACT wake and calibration at tt, schematic")
+    axes.set_title("LACT wake, sleep and second wake at tt")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

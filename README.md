@@ -36,14 +36,13 @@ The signal path runs left to right; the calibration loop sits below it.
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/lact.toml` runs of the cal,
-wake, rgc and replica benches on this revision, at the five corners of the
+The figures below come from `signoff run signoff/lact.toml`, run by
+`.ci/run` on a clean clone of this revision, at the five corners of the
 locked limits: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C). lact_caps and
 lact_reference are simulated from their extracted layouts, every other cell
 from its schematic with estimated wire and well loads. The offset bench ran
-its 30 mismatch samples at tt. `signoff run signoff/lact.toml` in CI runs
-every bench at every corner and is the record.
+its 30 mismatch samples at tt, and cal its 8 at tt.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
@@ -62,7 +61,7 @@ every bench at every corner and is the record.
 | model against transistors | at most 3% | | | not built |
 
 The cutoff before calibration (code 32) and after it is given below for
-each corner, from the same cal runs, with the idle output current Io of
+each corner, from the same run, with the idle output current Io of
 each integrator's p side.
 
 | corner | code 32, kHz | calibrated code | calibrated, kHz | Io int1, uA | Io int2, uA |
@@ -92,8 +91,8 @@ simulated on the extracted netlist only:
 
 | cell | row | limit | extracted figure |
 |---|---|---|---|
-| lact_caps | replica over integrator capacitance | 0.744 to 0.751 | 0.7475 to 0.7480 |
-| lact_reference | vref | 268 to 364 mV | 273.6 to 359.1 mV |
+| lact_caps | replica over integrator capacitance | 0.744 to 0.751 | 0.7474 to 0.7480 |
+| lact_reference | vref | 268 to 364 mV | 273.6 to 359.0 mV |
 | lact_reference | vref to vss after pd rises | at most 1 us | 0.30 to 0.73 us |
 | lact_reference | vref within 0.1% after pd falls | at most 10 us | 7.7 to 9.0 us |
 
@@ -104,9 +103,9 @@ layout/render.py.
 
 ![lact_reference](doc/lact_reference.png)
 
-The response after calibration at every corner and the wake at tt, drawn by
-doc/plots.py from an earlier run of the class-A circuit, are kept below
-until the plots are redrawn from the class-AB runs.
+The response after calibration at every corner and the wake, sleep and
+second wake at tt are drawn by doc/plots.py from the waveforms of the same
+run.
 
 ![response](doc/lact_response.png)
 
