@@ -344,7 +344,9 @@ RGC's roll-off.
 -----------------------
 With the idle current following IX, tt calibrated to code 25 and 215 kHz.
 The DAC's main unit is now six fingers and the replica unit five, a copy
-ratio of 5/6, which puts tt at code 19 and 201 kHz. The larger DAC gate
+ratio of 5/6, which puts tt at code 19 and 201 kHz. IX0 was lowered from
+1.2 to 0.84 uA with the class-AB pole per microampere, and the calibrated
+codes span 6 (ff_cold) to 33 (ss_hot), inside the DAC's range. The larger DAC gate
 area slowed the lines after the boost, so the first ramp's copy current
 rose from 0.48 to 0.77 uA and ramp_err_pct reached 13.8%. Running both
 line diodes at eight times IX0 instead of four brings it to 0.24% at tt.

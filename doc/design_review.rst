@@ -183,7 +183,8 @@ test that now covers it.
      - serious
      - Once the code is held every unit of a bit that is off is switched off
        instead of feeding the dump, and the replica copy stops behind a pd
-       switch. The dump carries 0.45 nA after ready at tt (wake bench).
+       switch. The dump carried 0.45 nA after ready at tt (wake bench, on the
+       revision before the six-finger DAC units).
      - wake.on_uw with half full scale at the input (row power_on).
    * - C3
      - en falling after a full calibration left 28.7 uA flowing, decaying
