@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 import sys
 
-from simulate import (ROOT, RESISTOR, SOURCE, BenchError, bits, includes, ix_of, measured, run,
+from simulate import (ROOT, SOURCE, BenchError, bits, includes, measured, run,
                       setting)
 from lact_meas import (MeasurementError, cutoff_hz, dc_gain_db, integrated_noise_rms, ramp_codes,
                        ramp_error_pct, ramp_intervals, read_complex, read_real, thd_dbc)
@@ -258,9 +258,43 @@ wrdata noise.txt inoise_spectrum
     return integrated_noise_rms(freq, density, 1.0, 200e3)
 
 
+# IX as the first integrator's IX diode carries it, and the DC step for the
+# input conductance
+IX_DIODE = "@m.xcore.xint1.xmsxd.msky130_fd_pr__nfet_01v8[id]"
+STEP = 0.02
+
+
+def drive_amplitude(work, vdd, code):
+    """Differential peak that puts half of the calibrated IX in each input
+    resistor, from the corner's own IX and input path."""
+    deck = f"""* LACT THD drive at code {code}
+{includes(work, core_only=True)}
+{supplies(vdd)}{inputs("dc 0")}{static_logic(vdd, code)}{CORE}
+.control
+set num_threads=1
+op
+let ix = {IX_DIODE}
+let i_zero = (v(sp) - v(inp)) / {SOURCE:g}
+alter vin dc = {STEP}
+op
+let side_siemens = abs((v(sp) - v(inp)) / {SOURCE:g} - op1.i_zero) / {STEP / 2}
+let ix = op1.ix
+print ix side_siemens
+.endc
+.end
+"""
+    log = run(work, "drive", deck)
+    ix = measured(log, "ix")
+    siemens = measured(log, "side_siemens")
+    if ix <= 0 or siemens <= 0:
+        raise BenchError(f"drive: IX {ix:g} A and input conductance {siemens:g} S must be positive")
+    # each side sees half the differential source
+    return ix / siemens
+
+
 def distortion(work, vdd, code):
-    # Peak current in each input resistor is half the integrator bias.
-    amplitude = ix_of(code) * (RESISTOR + SOURCE)
+    # Peak current in each input resistor is half the calibrated IX.
+    amplitude = drive_amplitude(work, vdd, code)
     periods = 8
     stop = periods / THD_FREQUENCY
     deck = f"""* LACT core THD at 50 kHz, code {code}

@@ -38,19 +38,20 @@ Xdac  vdd 0 en nbias boost d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 +     o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep  lact_dac
 Xrep  vdd 0 rep ramp rst run runb pd                     lact_replica
 
-* Integrator diodes hold the main outputs near 0.6 V
-Vo1   o1fp  0     0.6
-Vo2   o1gp  0     0.6
-Vo3   o1fn  0     0.6
-Vo4   o1gn  0     0.6
-Vo5   o1x   0     0.6
-Vo6   o1b   0     0.6
-Vo7   o2fp  0     0.6
-Vo8   o2gp  0     0.6
-Vo9   o2fn  0     0.6
-Vo10  o2gn  0     0.6
-Vo11  o2x   0     0.6
-Vo12  o2b   0     0.6
+* The integrators' degenerated diodes hold the main outputs at 0.7 to 0.95 V
+* (o1x at tt over the codes), so the sources sit at the middle of that range.
+Vo1   o1fp  0     0.8
+Vo2   o1gp  0     0.8
+Vo3   o1fn  0     0.8
+Vo4   o1gn  0     0.8
+Vo5   o1x   0     0.8
+Vo6   o1b   0     0.8
+Vo7   o2fp  0     0.8
+Vo8   o2gp  0     0.8
+Vo9   o2fn  0     0.8
+Vo10  o2gn  0     0.8
+Vo11  o2x   0     0.8
+Vo12  o2b   0     0.8
 
 .control
 * ---------------------------------------------------------------- code 0

@@ -10,9 +10,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-# DAC full-scale reference, I(code) = IX0 (32 + code)/64 (lact_dac)
-IX0 = 0.84e-6
-RESISTOR = 100e3
 SOURCE = 1e3
 IMAGE = "lact_ctrl.vvp"
 
@@ -26,10 +23,6 @@ def setting(name):
     if not value:
         raise BenchError(f"{name} is not set; run this bench through signoff")
     return value
-
-
-def ix_of(code):
-    return IX0 * (32 + code) / 64
 
 
 def bits(code):

@@ -369,9 +369,12 @@ runs of this revision show.
      - seen
    * - half an LSB at the lowest used code
      - 1.3%
-     - code 6 at ff_cold, 1.3%
-   * - load pole and RGC input impedance (not calibrated)
-     - 2.8%
+     - code 6 at ff_cold, half an LSB is 1.3% of IX (computed, not simulated)
+   * - load pole over corners and temperature (not calibrated)
+     - -1.8% to +1.6%
+     - not separated from the other terms
+   * - RGC input impedance in the passband (not calibrated)
+     - 1.0%
      - 3.7% for a 20% change of the RGC's MIM Miller capacitor (note 7.4)
    * - slope of the reference against the loops
      - 2.0%
@@ -388,6 +391,31 @@ runs of this revision show.
 
 The corner total exceeds the budget because of the terms that the
 calibration does not see, so the row is open (note 7.4).
+
+7.7 Output cascode headroom at ss_cold
+--------------------------------------
+The output cascodes MK of both integrators keep -4 to 12 mV of Vds - Vdsat
+at ss_cold, and the split's idle sink, a copy of the degenerated IX sink,
+-33 mV, against the 50 mV of the headroom budget. A narrower MK (W = 3 or
+4 um) restored the margin but moved the cutoff at tt to 162.8 kHz for a
+reason that was not found, and it breaks the rule that every loop unit is
+one W and L, so it was reverted. Wider pfet_01v8 mirrors (W = 10 and 20 um
+at L = 2 um) left the int1 cascode at 0.2 and 25 mV and were not kept. The
+DC gain still holds at ss_cold (+0.29 dB); the margins stand open in
+signoff/pending.
+
+7.8 THD drive from typed constants
+----------------------------------
+The THD bench set its drive from IX0 (32 + code)/64 and a nominal 101 kOhm
+input path, both typed into the bench. The DAC's outputs carry about 11%
+more than that at tt (0.743 against 0.669 uA at code 19), and the input path
+runs from 84 to 118 kOhm over the corners, so the drive was 11% low at tt,
+7% high at ff_cold and 23% low at ss_hot, which flattered THD at tt and the
+slow corners. The bench now reads IX from the first integrator's IX diode
+and the input path's conductance from two operating points at the calibrated
+code, and sets the peak current in each resistor to half of IX. THD at the
+corners moved from -44.1 to -37.9 dBc to -40.3 to -38.8 dBc (cal at the five
+corners, same circuit), so THD is now also missed at ss_cold and ff_hot.
 
 8. Layout
 =========
@@ -409,6 +437,28 @@ class-AB split. The replica ratio comes out 0.3% low on the drawn array
 (0.7475 to 0.7480 over the corners), because the integrator groups have five
 trunks for eight units and the replica three for six.
 
+8.2 Drawn reference slow to wake
+--------------------------------
+With the reference drawn, the isolated p-wells of the three follower groups
+and of vref hold about 0.43 pF each to their deep n-wells at vdd, against
+8 fF of schematic estimate. In the reference bench vref came within 0.1% of
+its final value 13.8 us after pd fell (9.4 us on the schematic), with a
+ring of 1.25 us period, and in the whole circuit vref spanned 281.6 to
+334.5 mV during the first ramp at tt. A switched mirror rail with its gates
+pulled to vss in power-down woke the reference in 6.4 to 7.8 us, but its
+kick disturbed the replica copy through nbias and raised ramp_err_pct to
+0.33% at tt and 0.49% at ff_hot, so it was reverted. Two pF on the follower
+gates damped the ring without shortening the wake (12.1 us), and extra feed
+current into the gate nodes overshot (16 to 19 us). The x clamp now takes
+8 uA from pbias (its shunt widened to W = 10 um to hold x at its old level),
+and each group's deep n-well is tied to its own gate net, so the well
+charge sits across the follower instead of loading its source. The drawn
+cell settles in 7.7 to 9.0 us over the corners (row vref_wake, at most
+10 us, in the reference's own configuration), and ramp_err_pct in the whole
+circuit was 0.03% at tt and 0.19% at ff_hot on the signal path of that
+time. The reference is off after ready, so the clamp current does not
+count in the enabled power.
+
 9. Crossings
 ============
 
@@ -421,7 +471,8 @@ because it takes about ten minutes. The corners are ss at 1.98 V and
 (ss_rc_low) and ff at 1.98 V and 85 C with them high (ff_rc_high). The
 figures below are from that target on the revision of section 7.5, with the
 drawn lact_caps and lact_reference extracted and every other cell from its
-schematic.
+schematic. The THD line is from a second run of the cal bench alone at the
+four crossings, after the drive was corrected (note 7.8).
 
 .. list-table::
    :header-rows: 1
@@ -446,11 +497,11 @@ schematic.
      - -0.11
      - +0.45
      - -0.82
-   * - THD, dBc (at most -40)
-     - -43.6
-     - -38.9, missed
-     - -37.2, missed
-     - -46.5
+   * - THD, dBc (at most -40), drive of note 7.8
+     - -39.8, missed
+     - -39.7, missed
+     - -38.0, missed
+     - -42.7
    * - ramp error, % (at most 0.5)
      - 0.07
      - 0.33

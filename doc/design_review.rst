@@ -325,8 +325,10 @@ covers it.
        about -37 dBc at the THD drive with 1.5 mV of loop offset.
      - serious
      - The idle current was chosen between noise and THD (design notes 7.2).
-       THD still misses at ff_cold (-37.9 dBc) and ff_hot (-39.5 dBc), and
-       the mismatch row is listed with its figure in signoff/pending.
+       With the drive taken from the simulated IX and input path (design
+       notes 7.8), THD misses at ss_cold (-39.0 dBc), ff_cold (-38.8 dBc)
+       and ff_hot (-40.0 dBc); those rows and the mismatch row are listed
+       with their figures in signoff/pending.
      - eight mismatch samples of cal at tt (project row thd_mismatch_tt).
    * - V4
      - The reference's fixed-current slope does not follow the loops',

@@ -49,7 +49,7 @@ its 30 mismatch samples at tt, and cal its 8 at tt.
 | cutoff after calibration | 184 to 216 kHz | 201.2 | 183.3 (ss_hot), 223.3 (ff_cold) | open |
 | enable to settled output | at most 60 us | 50.5 | 50.6 (ss_hot) | met |
 | DC gain after calibration | -1 to +1 dB | +0.33 | +0.77 (ff_cold) | met |
-| THD at 50 kHz, half-bias peak | at most -40 dBc | -41.7 | -37.9 (ff_cold) | open |
+| THD at 50 kHz, half-bias peak | at most -40 dBc | -40.2 | -38.8 (ff_cold), -39.0 (ss_cold), -40.0 (ff_hot) | open |
 | input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 189.9 | tt only | met |
 | enabled power | at most 90 uW | 84.2 | tt only | met |
 | power-down supply current | at most 50 nA | 19.9 | tt only | met |
@@ -84,7 +84,7 @@ hold the cases of the reviews, as below.
 | common-gate current at full scale, common mode 20 mV off | at least 0.1 uA | 0.17 uA at ff_hot | rgc |
 | replica copy and cascode headroom, ramp at 0.4 V | at least 50 mV | 97 mV at ss_cold, code 63 | replica |
 | code of a second wake after a sleep | same code | same at tt, ss_cold, ff_hot | wake |
-| cutoff and THD, 8 mismatch samples at tt | 184 to 216 kHz, -40 dBc | 195.2 to 204.7 kHz; -41.7 to -36.1 dBc, one sample open | cal --samples 8 |
+| cutoff and THD, 8 mismatch samples at tt | 184 to 216 kHz, -40 dBc | 195.2 to 204.7 kHz met; -40.2 to -35.2 dBc, 7 samples open | cal --samples 8 |
 
 The drawn cells have sign-off configurations of their own, whose rows are
 simulated on the extracted netlist only:
