@@ -28,9 +28,6 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	  -o build/cells -N $*.spice $<
 	@test -s $@
 
-cells/lact_dac.sch cells/lact_dac.sym: cells/draw_dac.py
-	python3 cells/draw_dac.py
-
 cal: build
 	signoff sim signoff/lact.toml cal --corner tt
 

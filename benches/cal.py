@@ -73,18 +73,18 @@ SATURATED = [
     ("int2_ix_sink", "xint2.xmsxp", "nfet_01v8"),
     ("int2_ib_sink", "xint2.xmsbp", "nfet_01v8"),
     ("int2_out_copy", "xint2.xmpap", "pfet_01v8"),
-    ("dac_source", "xdac.xmo1gpf_0", "pfet_01v8"),
-    ("dac_cascode", "xdac.xmo1gpf_k", "pfet_01v8"),
+    ("dac_source", "xdac.xo1gp.xmf", "pfet_01v8"),
+    ("dac_cascode", "xdac.xo1gp.xmfk", "pfet_01v8"),
     ("output_sink", "xout.xmsp", "nfet_01v8"),
     ("vcm_sink", "xbias.xmnfs", "nfet_01v8"),
 ]
 
 # Replica copy and cascodes, off after ready, so they are read while ramping
 REPLICA_SATURATED = [
-    ("replica_source", "xdac.xmrepf_0", "pfet_01v8"),
-    ("replica_cascode", "xdac.xmrepf_k", "pfet_01v8"),
-    ("replica_half_cascode", "xdac.xmreph_k", "pfet_01v8"),
-    ("replica_msb_cascode", "xdac.xmrep5_k", "pfet_01v8"),
+    ("replica_source", "xdac.xrep.xmf", "pfet_01v8"),
+    ("replica_cascode", "xdac.xrep.xmfk", "pfet_01v8"),
+    ("replica_half_cascode", "xdac.xbias.xmhk", "pfet_01v8"),
+    ("replica_msb_cascode", "xdac.xrep.xmk5", "pfet_01v8"),
 ]
 EXTREME_CODES = (0, 63)
 

@@ -33,6 +33,7 @@ Vb4   b4b   0     {vdd}
 Vb5   b5b   0     {vdd}
 
 * ---------------------------------------------------------------- circuit
+.include spice/lact_dac.spice
 Xbias vdd 0 iref en vcm nbias pbias                      lact_bias
 Xdac  vdd 0 en nbias boost d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 +     o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep  lact_dac
@@ -57,10 +58,10 @@ Vo12  o2b   0     0.8
 * ---------------------------------------------------------------- code 0
 op
 let m0 = vector(4)
-let m0[0] = abs(@m.xdac.xmrepf_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmrepf_0.msky130_fd_pr__pfet_01v8[vdsat])
-let m0[1] = abs(@m.xdac.xmrepf_k.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmrepf_k.msky130_fd_pr__pfet_01v8[vdsat])
-let m0[2] = abs(@m.xdac.xmreph_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmreph_1.msky130_fd_pr__pfet_01v8[vdsat])
-let m0[3] = abs(@m.xdac.xmreph_k.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmreph_k.msky130_fd_pr__pfet_01v8[vdsat])
+let m0[0] = abs(@m.xdac.xrep.xmf.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xrep.xmf.msky130_fd_pr__pfet_01v8[vdsat])
+let m0[1] = abs(@m.xdac.xrep.xmfk.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xrep.xmfk.msky130_fd_pr__pfet_01v8[vdsat])
+let m0[2] = abs(@m.xdac.xbias.xmh2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xbias.xmh2.msky130_fd_pr__pfet_01v8[vdsat])
+let m0[3] = abs(@m.xdac.xbias.xmhk.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xbias.xmhk.msky130_fd_pr__pfet_01v8[vdsat])
 let code0_min_mv = 1000 * vecmin(m0)
 let copy0 = abs(@m.xrep.xm4.msky130_fd_pr__pfet_01v8[id])
 let ratio0 = copy0 / abs(i(vo5))
@@ -83,12 +84,12 @@ alter vb4 dc = 0
 alter vb5 dc = 0
 op
 let m63 = vector(6)
-let m63[0] = abs(@m.xdac.xmrepf_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmrepf_0.msky130_fd_pr__pfet_01v8[vdsat])
-let m63[1] = abs(@m.xdac.xmrepf_k.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmrepf_k.msky130_fd_pr__pfet_01v8[vdsat])
-let m63[2] = abs(@m.xdac.xmreph_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmreph_1.msky130_fd_pr__pfet_01v8[vdsat])
-let m63[3] = abs(@m.xdac.xmreph_k.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmreph_k.msky130_fd_pr__pfet_01v8[vdsat])
-let m63[4] = abs(@m.xdac.xmrep5_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmrep5_0.msky130_fd_pr__pfet_01v8[vdsat])
-let m63[5] = abs(@m.xdac.xmrep5_k.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xmrep5_k.msky130_fd_pr__pfet_01v8[vdsat])
+let m63[0] = abs(@m.xdac.xrep.xmf.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xrep.xmf.msky130_fd_pr__pfet_01v8[vdsat])
+let m63[1] = abs(@m.xdac.xrep.xmfk.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xrep.xmfk.msky130_fd_pr__pfet_01v8[vdsat])
+let m63[2] = abs(@m.xdac.xbias.xmh2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xbias.xmh2.msky130_fd_pr__pfet_01v8[vdsat])
+let m63[3] = abs(@m.xdac.xbias.xmhk.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xbias.xmhk.msky130_fd_pr__pfet_01v8[vdsat])
+let m63[4] = abs(@m.xdac.xrep.xmb5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xrep.xmb5.msky130_fd_pr__pfet_01v8[vdsat])
+let m63[5] = abs(@m.xdac.xrep.xmk5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xrep.xmk5.msky130_fd_pr__pfet_01v8[vdsat])
 let code63_min_mv = 1000 * vecmin(m63)
 let copy63 = abs(@m.xrep.xm4.msky130_fd_pr__pfet_01v8[id])
 let ratio63 = copy63 / abs(i(vo5))

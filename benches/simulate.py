@@ -39,6 +39,7 @@ def includes(work, core_only):
 
     lines = [".include %s" % relative(setting("SIGNOFF_HEADER")),
              ".include %s" % relative(setting("SIGNOFF_NETLIST")),
+             ".include %s" % relative(ROOT / "spice" / "lact_dac.spice"),
              ".include %s" % relative(ROOT / "spice" / "lact_core.spice")]
     if not core_only:
         image = ROOT / "build" / "rtl" / "lact_ctrl.vvp"

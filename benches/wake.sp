@@ -6,6 +6,7 @@ LACT wake, sleep after calibration and second wake, half full scale at the input
 * again at 104 us with the input still applied. The post script takes every
 * figure from the saved waveforms.
 
+.include spice/lact_dac.spice
 .include spice/lact_core.spice
 .include spice/lact.spice
 .model lact_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lact_ctrl.vvp"] delay=1n

@@ -142,6 +142,19 @@ their sinks now run at four times IX0, which holds the lines stiff enough
 that late_settle_us is 0 at tt, ss_cold and ff_hot. It costs about 9 uW at
 tt.
 
+2.9 Fingers a unit in the output leaf
+-------------------------------------
+The switched output is one leaf for the twelve main outputs and the
+replica, which differ only in the fingers a unit (six and five). xschem
+writes no parameters on the .subckt line of a schematic netlisted on its
+own, so ngspice first stopped on fingers as an undefined parameter. The
+leaf now carries `.param fingers=6` in its netlist code, which an instance
+parameter overrides in ngspice, and
+spice/lact_dac.spice sets fingers on every instance. The netlist test
+evaluates the widths at both values. cal, wake and replica at tt gave the
+same figures as the scripted schematic (`signoff sim` with `--samples 0`,
+schematic).
+
 3. Bias and start-up
 ====================
 

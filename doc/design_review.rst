@@ -274,8 +274,19 @@ test that now covers it.
    * - C12
      - The DAC schematic is written by a script.
      - minor
-     - Open. One switched output is to be drawn by hand as its own leaf.
-     - not built yet (listed in signoff/pending as dac_leaf).
+     - One switched output (the fixed group, the six bit groups with their
+       cascodes, and the output and dump switches as bus-indexed instances)
+       is drawn by hand as lact_dac_out, and the lines, boost and power-down
+       pulls as lact_dac_bias. spice/lact_dac.spice places the bias leaf once
+       and the output thirteen times, the replica with five fingers a unit
+       against six. The script is removed, and the device count and fingers
+       are unchanged (376 MOS).
+     - tests/test_netlists.py checks the unit fingers and group sizes of
+       both leaves and the thirteen outputs of lact_dac.spice. cal, wake and
+       replica at tt (`signoff sim` with `--samples 0`, schematic) gave the
+       same figures before and after the change: code 19, 201.165 kHz,
+       +0.328 dB, -40.23 dBc, 189.9 uV, ramp error 0.2356%, 84.23 uW,
+       19.93 nA, replica ratio 0.8489 at code 0.
    * - C13
      - iref keeps flowing in power-down, and a design note denied a pbias
        boost that still existed.

@@ -112,3 +112,123 @@ def test_mirror_rule_catches_an_lvt_mirror(tmp_path, monkeypatch):
     monkeypatch.setattr(__import__(__name__), "CELLS", tmp_path)
     with pytest.raises(AssertionError):
         check_integrator_mirrors()
+
+
+# ----------------------------------------------------------------------------
+# Current DAC
+# ----------------------------------------------------------------------------
+DAC_LEVEL = ROOT / "spice" / "lact_dac.spice"
+MAIN_OUTPUTS = ["o1fp", "o1gp", "o1fn", "o1gn", "o1x", "o1b", "o2fp", "o2gp", "o2fn", "o2gn", "o2x", "o2b"]
+DAC_PORTS = (["vdd", "vss", "en", "nbias", "boost"] + [f"d{bit}" for bit in range(6)]
+             + [f"b{bit}b" for bit in range(6)] + MAIN_OUTPUTS + ["rep"])
+FINGER_W = 0.5
+SOURCE_L = 4.0
+CASCODE_L = 1.0
+
+
+def mos(cell):
+    """Name, drain, gate, source and parameters of every MOS in a cell."""
+    text = re.sub(r"\n\+", " ", (CELLS / f"{cell}.spice").read_text())
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and "fet" in words[5]:
+            values = {key.lower(): value for key, value in re.findall(r"(\w+)=('[^']*'|\S+)", line)}
+            found.append((words[0], words[1], words[2], words[3], values))
+    return found
+
+
+def number(text, fingers):
+    expression = text.strip("'")
+    assert re.fullmatch(r"[0-9.*/+\- ()a-z]+", expression), expression
+    return float(eval(expression, {"__builtins__": {}}, {"fingers": fingers}))
+
+
+def check_dac_output(fingers):
+    devices = mos("lact_dac_out")
+    sources = [device for device in devices if device[2] == "vdp"]
+    cascodes = [device for device in devices if device[2] == "vdc"]
+    switches = [device for device in devices if device[2] not in ("vdp", "vdc")]
+
+    # every source and cascode is unit fingers
+    drains = {}
+    for name, drain, _, _, values in sources:
+        width, count = number(values["w"], fingers), number(values["nf"], fingers)
+        assert width == FINGER_W * count and float(values["l"]) == SOURCE_L, f"{name} is {width}/{count} fingers"
+        drains[drain] = count
+    assert sorted(drains.values()) == sorted([32 * fingers] + [2 ** bit * fingers for bit in range(6)]), drains
+    for name, _, _, source, values in cascodes:
+        width, count = number(values["w"], fingers), number(values["nf"], fingers)
+        assert width == FINGER_W * count and float(values["l"]) == CASCODE_L, f"{name} is {width}/{count} fingers"
+        assert drains.get(source) == count, f"{name} has {count} fingers over a group of {drains.get(source)}"
+    assert len(cascodes) == len(sources) == 7
+
+    # one output and one dump switch a bit
+    assert len(switches) == 12, [name for name, *_ in switches]
+    for name, _, _, _, values in switches:
+        assert (values["w"], values["l"]) == ("0.42", "0.15"), name
+
+
+def test_dac_output_groups_are_unit_fingers():
+    for fingers in (6, 5):
+        check_dac_output(fingers)
+
+
+def test_dac_line_diodes_are_unit_fingers():
+    on_line = [device for device in mos("lact_dac_bias") if device[2] == "vdp"]
+    assert len(on_line) == 4, [name for name, *_ in on_line]
+    for name, _, _, _, values in on_line:
+        width, count = float(values["w"]), float(values["nf"])
+        assert width == FINGER_W * count and float(values["l"]) == SOURCE_L, f"{name} is {width}/{count} fingers"
+
+
+def test_dac_unit_rule_catches_a_wider_finger(tmp_path, monkeypatch):
+    source = (CELLS / "lact_dac_out.spice").read_text()
+    bad = source.replace("W='2*fingers' nf='4*fingers'", "W='2.5*fingers' nf='4*fingers'", 1)
+    assert bad != source
+    (tmp_path / "lact_dac_out.spice").write_text(bad)
+    monkeypatch.setattr(__import__(__name__), "CELLS", tmp_path)
+    with pytest.raises(AssertionError):
+        check_dac_output(6)
+
+
+def check_dac_level(text):
+    text = re.sub(r"\n\+", " ", text)
+    header = re.search(r"^\.subckt lact_dac (.*)$", text, re.MULTILINE)
+    assert header and header.group(1).split() == DAC_PORTS, "lact_dac ports differ from lact_core's"
+    outputs, biases = {}, 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        cell = next(word for word in words[1:] if word.startswith("lact_"))
+        if cell == "lact_dac_bias":
+            biases += 1
+        elif cell == "lact_dac_out":
+            nodes = words[1:words.index(cell)]
+            assert len(nodes) == 17, f"{words[0]} has {len(nodes)} nodes"
+            fingers = dict(re.findall(r"(\w+)=(\S+)", line)).get("fingers")
+            assert nodes[-1] not in outputs, f"{nodes[-1]} is driven twice"
+            outputs[nodes[-1]] = fingers
+    assert biases == 1, f"{biases} bias leaves"
+    assert outputs == {**{name: "6" for name in MAIN_OUTPUTS}, "rep": "5"}, outputs
+
+
+def test_dac_level_has_thirteen_outputs():
+    check_dac_level(DAC_LEVEL.read_text())
+
+
+def test_dac_level_rule_catches_a_missing_output():
+    text = DAC_LEVEL.read_text()
+    bad = re.sub(r"^xo2b .*\n", "", text, flags=re.MULTILINE)
+    assert bad != text
+    with pytest.raises(AssertionError):
+        check_dac_level(bad)
+
+
+def test_dac_level_rule_catches_the_replica_at_the_main_ratio():
+    text = DAC_LEVEL.read_text()
+    bad = re.sub(r"(^xrep .*fingers=)5", r"\g<1>6", text, flags=re.MULTILINE)
+    assert bad != text
+    with pytest.raises(AssertionError):
+        check_dac_level(bad)

@@ -1,0 +1,247 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lact_dac_bias  fixed lines, boost and power-down of the current DAC} 0 -520 0 0 0.5 0.5 {}
+T {MNR sinks 8 x IX0 (6.72 uA) from nbias into MPR, a diode of 8 x 64 main units, so a main unit carries IX0/64. MNC and MPC set the cascode line vdc at 4 uA.} 0 -460 0 0 0.25 0.25 {}
+T {The units of the bits that are off stop when the code is held and kick both lines. Line diodes at eight times IX0 bring the lines back within the six settling cycles before ready.} 0 -430 0 0 0.25 0.25 {}
+T {During the bias wait a second diode of the same density joins each line with its own sink, so the line slews fast and keeps its voltage when boost ends.} 0 -400 0 0 0.25 0.25 {}
+T {In power-down every line, sink node, the dump and every output is pulled to a rail. Cw_enb is a wiring estimate.} 0 -370 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -300 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -400 -280 0 0 {name=p1 lab=vss}
+C {ipin.sym} -400 -260 0 0 {name=p2 lab=en}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=nbias}
+C {ipin.sym} -400 -220 0 0 {name=p4 lab=boost}
+C {opin.sym} -400 -200 0 0 {name=p5 lab=vdp}
+C {opin.sym} -400 -180 0 0 {name=p6 lab=vdc}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=dump}
+C {iopin.sym} -400 -140 0 0 {name=p8 lab=out[11:0]}
+C {iopin.sym} -400 -120 0 0 {name=p9 lab=rep}
+
+T {8 x 64 units, sets the unit density} -40 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPR L=4 W=1536 nf=3072 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vdp}
+C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
+N 20 30 20 60 {lab=vdp}
+C {lab_pin.sym} 20 60 0 1 {name=l4 lab=vdp}
+N 20 60 20 90 {lab=vdp}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MNR L=4 W=26.88 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -20 120 0 0 {name=l5 lab=nbias}
+C {lab_pin.sym} 20 120 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 20 150 0 1 {name=l7 lab=vss}
+T {6.72 uA, 8 x IX0, nbias gives 1 uA per 4 um} -40 170 0 0 0.15 0.15 {}
+
+T {W/L 1 per 0.5 uA keeps the replica} 260 -100 0 0 0.15 0.15 {}
+T {cascodes 50 mV from triode at ss_cold, code 63} 260 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPC L=8 W=64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 -30 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=l9 lab=vdc}
+C {lab_pin.sym} 320 0 0 1 {name=l10 lab=vdd}
+N 320 30 320 60 {lab=vdc}
+C {lab_pin.sym} 320 60 0 1 {name=l11 lab=vdc}
+N 320 60 320 90 {lab=vdc}
+C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MNC L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 120 0 0 {name=l12 lab=nbias}
+C {lab_pin.sym} 320 120 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 320 150 0 1 {name=l14 lab=vss}
+T {4 uA for the cascode line} 260 170 0 0 0.15 0.15 {}
+
+T {boost diode, 256 units, same density} 560 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPRB L=4 W=768 nf=1536 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 -30 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l16 lab=vdp}
+C {lab_pin.sym} 620 0 0 1 {name=l17 lab=vdd}
+N 620 30 620 60 {lab=vdp_boost}
+C {lab_pin.sym} 620 60 0 1 {name=l18 lab=vdp_boost}
+N 620 60 620 90 {lab=vdp_boost}
+C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=MNRS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 580 120 0 0 {name=l19 lab=boost}
+C {lab_pin.sym} 620 120 0 1 {name=l20 lab=vss}
+N 620 150 620 180 {lab=vdp_sink}
+C {lab_pin.sym} 620 180 0 1 {name=l21 lab=vdp_sink}
+N 620 180 620 210 {lab=vdp_sink}
+T {opens the boost sink} 660 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=MNRB L=4 W=13.44 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 580 240 0 0 {name=l22 lab=nbias}
+C {lab_pin.sym} 620 240 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 620 270 0 1 {name=l24 lab=vss}
+T {3.36 uA while boost is high} 560 290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 860 60 0 0 {name=MNRJ L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 880 30 0 1 {name=l25 lab=vdp}
+C {lab_pin.sym} 840 60 0 0 {name=l26 lab=boost}
+C {lab_pin.sym} 880 60 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 880 90 0 1 {name=l28 lab=vdp_boost}
+T {joins the boost diode to the line,} 820 110 0 0 0.15 0.15 {}
+T {2 um keeps its drop under 1 mV} 820 130 0 0 0.15 0.15 {}
+
+T {same density as MPC} 1120 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 0 0 0 {name=MPCB L=8 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1180 -30 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1140 0 0 0 {name=l30 lab=vdc}
+C {lab_pin.sym} 1180 0 0 1 {name=l31 lab=vdd}
+N 1180 30 1180 60 {lab=vdc_boost}
+C {lab_pin.sym} 1180 60 0 1 {name=l32 lab=vdc_boost}
+N 1180 60 1180 90 {lab=vdc_boost}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 120 0 0 {name=MNCS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1140 120 0 0 {name=l33 lab=boost}
+C {lab_pin.sym} 1180 120 0 1 {name=l34 lab=vss}
+N 1180 150 1180 180 {lab=vdc_sink}
+C {lab_pin.sym} 1180 180 0 1 {name=l35 lab=vdc_sink}
+N 1180 180 1180 210 {lab=vdc_sink}
+T {as MNRS} 1220 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 240 0 0 {name=MNCB L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1140 240 0 0 {name=l36 lab=nbias}
+C {lab_pin.sym} 1180 240 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 1180 270 0 1 {name=l38 lab=vss}
+T {2 uA while boost is high} 1120 290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1420 60 0 0 {name=MNCJ L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1440 30 0 1 {name=l39 lab=vdc}
+C {lab_pin.sym} 1400 60 0 0 {name=l40 lab=boost}
+C {lab_pin.sym} 1440 60 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1440 90 0 1 {name=l42 lab=vdc_boost}
+T {as MNRJ} 1380 110 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1680 120 0 0 {name=MND L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1700 90 0 1 {name=l43 lab=dump}
+C {lab_pin.sym} 1660 120 0 0 {name=l44 lab=dump}
+C {lab_pin.sym} 1700 120 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1700 150 0 1 {name=l46 lab=vss}
+T {dump diode near the outputs' level} 1640 170 0 0 0.15 0.15 {}
+
+T {replica half unit, two fingers in series} 1900 -100 0 0 0.15 0.15 {}
+T {of five, so the search rounds} 1900 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 0 0 0 {name=MH1 L=4 W=2.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1960 -30 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1920 0 0 0 {name=l48 lab=vdp}
+C {lab_pin.sym} 1960 0 0 1 {name=l49 lab=vdd}
+N 1960 30 1960 60 {lab=half_s}
+C {lab_pin.sym} 1960 60 0 1 {name=l50 lab=half_s}
+N 1960 60 1960 90 {lab=half_s}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 120 0 0 {name=MH2 L=4 W=2.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 120 0 0 {name=l51 lab=vdp}
+C {lab_pin.sym} 1960 120 0 1 {name=l52 lab=vdd}
+N 1960 150 1960 180 {lab=half_c}
+C {lab_pin.sym} 1960 180 0 1 {name=l53 lab=half_c}
+N 1960 180 1960 210 {lab=half_c}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 240 0 0 {name=MHK L=1 W=2.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 240 0 0 {name=l54 lab=vdc}
+C {lab_pin.sym} 1960 240 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1960 270 0 1 {name=l56 lab=rep}
+T {cascode, same fingers} 1900 290 0 0 0.15 0.15 {}
+
+T {en inverter} -40 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 450 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} -20 480 0 0 {name=l58 lab=en}
+C {lab_pin.sym} 20 480 0 1 {name=l59 lab=vdd}
+N 20 510 20 540 {lab=enb}
+C {lab_pin.sym} 20 540 0 1 {name=l60 lab=enb}
+N 20 540 20 570 {lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -20 600 0 0 {name=l61 lab=en}
+C {lab_pin.sym} 20 600 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 20 630 0 1 {name=l63 lab=vss}
+C {capa.sym} 160 570 0 0 {name=Cw_enb m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 160 540 0 1 {name=l64 lab=enb}
+C {lab_pin.sym} 160 600 0 1 {name=l65 lab=vss}
+
+T {pulls the 50 pF line to vdd in 0.1 us,} 360 400 0 0 0.15 0.15 {}
+T {L = 0.5 keeps its leakage off the line} 360 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPRO L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 450 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 380 480 0 0 {name=l67 lab=en}
+C {lab_pin.sym} 420 480 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 420 510 0 1 {name=l69 lab=vdp}
+
+T {as MPRO} 620 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 480 0 0 {name=MPCO L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 680 450 0 1 {name=l70 lab=vdd}
+C {lab_pin.sym} 640 480 0 0 {name=l71 lab=en}
+C {lab_pin.sym} 680 480 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 680 510 0 1 {name=l73 lab=vdc}
+
+T {shorts the boost diode} 880 400 0 0 0.15 0.15 {}
+T {while boost is low} 880 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 480 0 0 {name=MPRP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 940 450 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 900 480 0 0 {name=l75 lab=boost}
+C {lab_pin.sym} 940 480 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 940 510 0 1 {name=l77 lab=vdp_boost}
+
+T {as MPRP} 1140 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 480 0 0 {name=MPCP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1200 450 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 1160 480 0 0 {name=l79 lab=boost}
+C {lab_pin.sym} 1200 480 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 1200 510 0 1 {name=l81 lab=vdc_boost}
+
+T {replica output to vdd, which vdc} 1400 400 0 0 0.15 0.15 {}
+T {would otherwise kick above vdd} 1400 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 480 0 0 {name=MPREPO L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1460 450 0 1 {name=l82 lab=vdd}
+C {lab_pin.sym} 1420 480 0 0 {name=l83 lab=en}
+C {lab_pin.sym} 1460 480 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 1460 510 0 1 {name=l85 lab=rep}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MNRO L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 670 0 1 {name=l86 lab=vdp_sink}
+C {lab_pin.sym} 380 700 0 0 {name=l87 lab=enb}
+C {lab_pin.sym} 420 700 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 420 730 0 1 {name=l89 lab=vss}
+T {sink nodes to vss} 360 750 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 660 700 0 0 {name=MNCO L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 680 670 0 1 {name=l90 lab=vdc_sink}
+C {lab_pin.sym} 640 700 0 0 {name=l91 lab=enb}
+C {lab_pin.sym} 680 700 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 680 730 0 1 {name=l93 lab=vss}
+T {as MNRO} 620 750 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 920 700 0 0 {name=MNDO L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 940 670 0 1 {name=l94 lab=dump}
+C {lab_pin.sym} 900 700 0 0 {name=l95 lab=enb}
+C {lab_pin.sym} 940 700 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 940 730 0 1 {name=l97 lab=vss}
+T {dump to vss} 880 750 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1180 700 0 0 {name=MNO[11:0] L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1200 670 0 1 {name=l98 lab=out[11:0]}
+C {lab_pin.sym} 1160 700 0 0 {name=l99 lab=enb}
+C {lab_pin.sym} 1200 700 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 1200 730 0 1 {name=l101 lab=vss}
+T {main outputs to vss, L = 0.5 for low off leakage.} 1140 750 0 0 0.15 0.15 {}
+T {The integrators' diodes would otherwise hold their gates for} 1140 770 0 0 0.15 0.15 {}
+T {tens of us after a sleep, and their loops draw 1/t current} 1140 790 0 0 0.15 0.15 {}
+T {through the capacitor discharge switches.} 1140 810 0 0 0.15 0.15 {}

@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname fingers=@fingers"
+template="name=x1 fingers=6"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -20 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+L 4 -100 0 -80 0 {}
+T {vdd} -75 -5 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vdp dir=in}
+L 4 -100 20 -80 20 {}
+T {vdp} -75 15 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vdc dir=in}
+L 4 -100 40 -80 40 {}
+T {vdc} -75 35 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=d[5:0] dir=in}
+L 7 -100 60 -80 60 {}
+T {d[5:0]} -75 55 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=b[5:0]b dir=in}
+L 7 -100 80 -80 80 {}
+T {b[5:0]b} -75 75 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=dump dir=inout}
+L 4 -100 100 -80 100 {}
+T {dump} -75 95 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=out dir=out}
+L 4 -100 120 -80 120 {}
+T {out} -75 115 0 0 0.15 0.15 {}
+T {@symname} -60 -45 0 0 0.3 0.3 {}
+T {@name} 85 -35 0 0 0.2 0.2 {}
+T {fingers=@fingers} 85 125 0 0 0.2 0.2 {}

@@ -152,8 +152,8 @@ in signoff/pending, which `.ci/run` prints at the end.
 
 | path | contents |
 |---|---|
-| cells/ | xschem leaf cells and symbols; cells/draw_dac.py draws the DAC arrays |
-| spice/ | lact_core.spice (analog leaves wired) and lact.spice (core, controller and bridges) |
+| cells/ | xschem leaf cells and symbols, the DAC as one switched output (lact_dac_out) and its lines (lact_dac_bias) |
+| spice/ | lact_dac.spice (the DAC's thirteen outputs and bias leaf), lact_core.spice (analog leaves wired) and lact.spice (core, controller and bridges) |
 | rtl/ | lact_ctrl.sv, the calibration controller |
 | benches/ | ngspice decks and Python command benches |
 | lact_meas/ | measurements: cutoff, gain, THD, settling, noise, agreement |
