@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 import sys
 
-from simulate import (ROOT, SOURCE, BenchError, bits, includes, measured, run,
+from simulate import (ROOT, SOURCE, BenchError, bits, device, includes, measured, run,
                       setting)
 from lact_meas import (MeasurementError, cutoff_hz, dc_gain_db, integrated_noise_rms, ramp_codes,
                        ramp_error_pct, ramp_intervals, read_complex, read_real, thd_dbc)
@@ -55,28 +55,26 @@ SATURATED = [
     ("split_cascode", "xsplit.xmdk", "pfet_01v8_lvt"),
     ("split_follower", "xsplit.xmf", "pfet_01v8_lvt"),
     ("split_iq_sink", "xsplit.xmq1", "nfet_01v8"),
-    ("int1_ia_sink", "xint1.xmsap", "nfet_01v8"),
-    ("int1_follower", "xint1.xmbp", "nfet_01v8_lvt"),
-    ("int1_charge", "xint1.xmdp", "nfet_01v8_lvt"),
-    ("int1_cross", "xint1.xmxp", "nfet_01v8_lvt"),
-    ("int1_copy", "xint1.xmop", "nfet_01v8_lvt"),
-    ("int1_cascode", "xint1.xmkp", "nfet_01v8_lvt"),
-    ("int1_ix_sink", "xint1.xmsxp", "nfet_01v8"),
-    ("int1_ib_sink", "xint1.xmsbp", "nfet_01v8"),
-    ("int1_out_copy", "xint1.xmpap", "pfet_01v8"),
-    ("int2_ia_sink", "xint2.xmsap", "nfet_01v8"),
-    ("int2_follower", "xint2.xmbp", "nfet_01v8_lvt"),
-    ("int2_charge", "xint2.xmdp", "nfet_01v8_lvt"),
-    ("int2_cross", "xint2.xmxp", "nfet_01v8_lvt"),
-    ("int2_copy", "xint2.xmop", "nfet_01v8_lvt"),
-    ("int2_cascode", "xint2.xmkp", "nfet_01v8_lvt"),
-    ("int2_ix_sink", "xint2.xmsxp", "nfet_01v8"),
-    ("int2_ib_sink", "xint2.xmsbp", "nfet_01v8"),
-    ("int2_out_copy", "xint2.xmpap", "pfet_01v8"),
     ("dac_source", "xdac.xmo1gpf_0", "pfet_01v8"),
     ("dac_cascode", "xdac.xmo1gpf_k", "pfet_01v8"),
     ("output_sink", "xout.xmsp", "nfet_01v8"),
     ("vcm_sink", "xbias.xmnfs", "nfet_01v8"),
+]
+
+# Integrator devices by drain, gate and source, because the drawn cell's
+# extraction numbers its devices afresh. It may also exchange drain and
+# source, which flips vds but not the id that ngspice reports.
+INTEGRATORS = ("xint1", "xint2")
+INTEGRATOR_SATURATED = [
+    ("ia_sink", ("inp", "ix", "deg_msap"), "nfet_01v8"),
+    ("follower", ("vdl", "iafp", "dp"), "nfet_01v8_lvt"),
+    ("charge", ("vdl", "iagp", "cp"), "nfet_01v8_lvt"),
+    ("cross", ("cn", "cp", "vss"), "nfet_01v8_lvt"),
+    ("copy", ("ocp", "cp", "vss"), "nfet_01v8_lvt"),
+    ("cascode", ("odp", "iagn", "ocp"), "nfet_01v8_lvt"),
+    ("ix_sink", ("cp", "ix", "deg_msxp"), "nfet_01v8"),
+    ("ib_sink", ("dp", "ib", "deg_msbp"), "nfet_01v8"),
+    ("out_copy", ("outpa", "odp", "vdd"), "pfet_01v8"),
 ]
 
 # Replica copy and cascodes, off after ready, so they are read while ramping
@@ -90,22 +88,38 @@ EXTREME_CODES = (0, 63)
 
 # Output copies whose current at zero input is the idle Io of each side
 IDLE = [
-    ("io1p_ua", "xint1.xmop"),
-    ("io1n_ua", "xint1.xmon"),
-    ("io2p_ua", "xint2.xmop"),
-    ("io2n_ua", "xint2.xmon"),
+    ("io1p_ua", "xint1", ("ocp", "cp", "vss")),
+    ("io1n_ua", "xint1", ("ocn", "cn", "vss")),
+    ("io2p_ua", "xint2", ("ocp", "cp", "vss")),
+    ("io2n_ua", "xint2", ("ocn", "cn", "vss")),
 ]
+
+
+def integrator_probe(instance, nets, model, quantity):
+    """A device quantity of one integrator in the netlist simulated."""
+    name = device(setting("SIGNOFF_NETLIST"), "lact_integrator", *nets, model)
+    return f"@m.xcore.{instance}.{name}.msky130_fd_pr__{model}[{quantity}]"
+
+
+def saturated():
+    devices = []
+    for instance in INTEGRATORS:
+        for label, nets, model in INTEGRATOR_SATURATED:
+            name = device(setting("SIGNOFF_NETLIST"), "lact_integrator", *nets, model)
+            devices.append((f"int{instance[-1]}_{label}", f"{instance}.{name}", model))
+    return SATURATED + devices
 
 
 def margin_lines():
     lines = []
-    for name, path, model in SATURATED:
-        device = f"@m.xcore.{path}.msky130_fd_pr__{model}"
-        lines.append(f"let sat_{name}_mv = 1000*(abs({device}[vds]) - abs({device}[vdsat]))")
-    lines.append("print " + " ".join(f"sat_{name}_mv" for name, _, _ in SATURATED))
-    for name, path in IDLE:
-        lines.append(f"let {name} = 1e6*@m.xcore.{path}.msky130_fd_pr__nfet_01v8_lvt[id]")
-    lines.append("print " + " ".join(name for name, _ in IDLE))
+    devices = saturated()
+    for name, path, model in devices:
+        device_path = f"@m.xcore.{path}.msky130_fd_pr__{model}"
+        lines.append(f"let sat_{name}_mv = 1000*(abs({device_path}[vds]) - abs({device_path}[vdsat]))")
+    lines.append("print " + " ".join(f"sat_{name}_mv" for name, _, _ in devices))
+    for name, instance, nets in IDLE:
+        lines.append(f"let {name} = 1e6*{integrator_probe(instance, nets, 'nfet_01v8_lvt', 'id')}")
+    lines.append("print " + " ".join(name for name, _, _ in IDLE))
     return "\n".join(lines)
 
 
@@ -232,8 +246,8 @@ wrdata {name}.txt h
 .end
 """
     log = run(work, name, deck)
-    margins = {label: measured(log, f"sat_{label}_mv") for label, _, _ in SATURATED}
-    idle = {label: measured(log, label) for label, _ in IDLE}
+    margins = {label: measured(log, f"sat_{label}_mv") for label, _, _ in saturated()}
+    idle = {label: measured(log, label) for label, _, _ in IDLE}
     freq, (h,) = read_complex(f"{work}/{name}.txt", count=1, single_scale=True)
     return freq, h, margins, idle
 
@@ -260,7 +274,7 @@ wrdata noise.txt inoise_spectrum
 
 # IX as the first integrator's IX diode carries it, and the DC step for the
 # input conductance
-IX_DIODE = "@m.xcore.xint1.xmsxd.msky130_fd_pr__nfet_01v8[id]"
+IX_DIODE = ("xint1", ("ix", "ix", "deg_msxd"), "nfet_01v8")
 STEP = 0.02
 
 
@@ -273,7 +287,7 @@ def drive_amplitude(work, vdd, code):
 .control
 set num_threads=1
 op
-let ix = {IX_DIODE}
+let ix = {integrator_probe(*IX_DIODE, "id")}
 let i_zero = (v(sp) - v(inp)) / {SOURCE:g}
 alter vin dc = {STEP}
 op

@@ -76,6 +76,35 @@ def run(work, name, deck, allow_fallback=False):
     return log
 
 
+def device(netlist, cell, drain, gate, source, model):
+    """Name of the one MOS of subcircuit cell with these drain, gate and
+    source nets and model. Drain and source may be written either way
+    round, as an extraction can."""
+    try:
+        text = Path(netlist).read_text().lower()
+    except OSError as problem:
+        raise BenchError(f"cannot read {netlist}: {problem}") from problem
+    text = re.sub(r"\n\+", " ", text)
+    body = re.search(r"^\.subckt\s+%s\s.*?^\.ends" % re.escape(cell.lower()), text,
+                     re.MULTILINE | re.DOTALL)
+    if not body:
+        raise BenchError(f"{netlist} has no subcircuit {cell}")
+    wanted = f"sky130_fd_pr__{model}".lower()
+    drain, gate, source = drain.lower(), gate.lower(), source.lower()
+    found = []
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xm" or words[5] != wanted:
+            continue
+        d, g, s = words[1:4]
+        if g == gate and {d, s} == {drain, source}:
+            found.append(words[0])
+    if len(found) != 1:
+        what = "no" if not found else f"{len(found)} devices as"
+        raise BenchError(f"{cell} has {what} {model} with drain {drain}, gate {gate} and source {source}")
+    return found[0]
+
+
 def measured(log, name):
     """A value printed by .meas or print as 'name = value'."""
     match = re.search(r"^%s\s*=\s*([-+0-9.eE]+)" % re.escape(name), log, re.MULTILINE)

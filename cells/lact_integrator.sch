@@ -5,9 +5,8 @@ V {}
 S {}
 E {}
 T {lact_integrator  class-AB log-domain lossy integrator} 0 -400 0 0 0.5 0.5 {}
-T {Loop units are nfet_01v8_lvt W=40 L=4. Every unit whose body is not vss sits in an isolated p-well in deep n-well, and Cwell_* hold the estimated junction of that well.} 0 -340 0 0 0.25 0.25 {}
+T {Loop units are nfet_01v8_lvt W=40 L=4. Every unit whose body is not vss sits in an isolated p-well in deep n-well. The drawn cell's extraction carries the well junctions and the wiring.} 0 -340 0 0 0.25 0.25 {}
 T {The IA sinks at inp and inn take the IA of MA back out, so the input diodes carry the class-AB input alone.} 0 -310 0 0 0.25 0.25 {}
-T {Cw_* are wiring estimates.} 0 -280 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -300 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p1 lab=vss}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=inp}
@@ -138,33 +137,6 @@ C {lab_pin.sym} 920 430 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 400 0 0 {name=l63 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 920 400 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {discharges C while en is low} 840 445 0 0 0.15 0.15 {}
-C {capa.sym} 1200 400 0 0 {name=Cwell_inp m=1 value=100f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 1200 370 0 0 {name=l65 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1200 430 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 400 0 0 {name=Cwell_dp m=1 value=150f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 1500 370 0 0 {name=l67 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 1500 430 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {capa.sym} 0 600 0 0 {name=Cwell_cp m=1 value=100f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 0 570 0 0 {name=l69 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 0 630 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {capa.sym} 300 600 0 0 {name=Cwell_ocp m=1 value=100f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 300 570 0 0 {name=l71 sig_type=std_logic lab=ocp}
-C {lab_pin.sym} 300 630 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {capa.sym} 600 600 0 0 {name=Cw_iafp m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 570 0 0 {name=l73 sig_type=std_logic lab=iafp}
-C {lab_pin.sym} 600 630 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {capa.sym} 900 600 0 0 {name=Cw_iagp m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 570 0 0 {name=l75 sig_type=std_logic lab=iagp}
-C {lab_pin.sym} 900 630 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 600 0 0 {name=Cw_odp m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 570 0 0 {name=l77 sig_type=std_logic lab=odp}
-C {lab_pin.sym} 1200 630 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 600 0 0 {name=Cw_inp m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 570 0 0 {name=l79 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1500 630 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {capa.sym} 0 800 0 0 {name=Cw_cp m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 770 0 0 {name=l81 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 0 830 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 800 0 0 {name=MINn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 770 0 0 {name=l83 sig_type=std_logic lab=inn}
@@ -277,33 +249,6 @@ C {lab_pin.sym} 1220 1230 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 1200 0 0 {name=l145 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1220 1200 0 0 {name=l146 sig_type=std_logic lab=vss}
 T {discharges C while en is low} 1140 1245 0 0 0.15 0.15 {}
-C {capa.sym} 1500 1200 0 0 {name=Cwell_inn m=1 value=100f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 1500 1170 0 0 {name=l147 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1500 1230 0 0 {name=l148 sig_type=std_logic lab=vss}
-C {capa.sym} 0 1400 0 0 {name=Cwell_dn m=1 value=150f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 0 1370 0 0 {name=l149 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 0 1430 0 0 {name=l150 sig_type=std_logic lab=vss}
-C {capa.sym} 300 1400 0 0 {name=Cwell_cn m=1 value=100f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 300 1370 0 0 {name=l151 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 300 1430 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {capa.sym} 600 1400 0 0 {name=Cwell_ocn m=1 value=100f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 600 1370 0 0 {name=l153 sig_type=std_logic lab=ocn}
-C {lab_pin.sym} 600 1430 0 0 {name=l154 sig_type=std_logic lab=vss}
-C {capa.sym} 900 1400 0 0 {name=Cw_iafn m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 900 1370 0 0 {name=l155 sig_type=std_logic lab=iafn}
-C {lab_pin.sym} 900 1430 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 1400 0 0 {name=Cw_iagn m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 1370 0 0 {name=l157 sig_type=std_logic lab=iagn}
-C {lab_pin.sym} 1200 1430 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 1400 0 0 {name=Cw_odn m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 1370 0 0 {name=l159 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 1500 1430 0 0 {name=l160 sig_type=std_logic lab=vss}
-C {capa.sym} 0 1600 0 0 {name=Cw_inn m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1570 0 0 {name=l161 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 0 1630 0 0 {name=l162 sig_type=std_logic lab=vss}
-C {capa.sym} 300 1600 0 0 {name=Cw_cn m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 1570 0 0 {name=l163 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 300 1630 0 0 {name=l164 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=MSXD L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 1570 0 0 {name=l165 sig_type=std_logic lab=ix}
@@ -388,27 +333,6 @@ C {lab_pin.sym} 320 2030 0 0 {name=l210 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2000 0 0 {name=l211 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 2000 0 0 {name=l212 sig_type=std_logic lab=vss}
 T {en inverter} 240 2045 0 0 0.15 0.15 {}
-C {capa.sym} 600 2000 0 0 {name=Cwell_s1 m=1 value=50f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 600 1970 0 0 {name=l213 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 600 2030 0 0 {name=l214 sig_type=std_logic lab=vss}
-C {capa.sym} 900 2000 0 0 {name=Cwell_s2 m=1 value=50f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 900 1970 0 0 {name=l215 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 900 2030 0 0 {name=l216 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 2000 0 0 {name=Cwell_vdl m=1 value=400f footprint=1206 device="well estimate"}
-C {lab_pin.sym} 1200 1970 0 0 {name=l217 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} 1200 2030 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {capa.sym} 1500 2000 0 0 {name=Cw_vdl m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1500 1970 0 0 {name=l219 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} 1500 2030 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {capa.sym} 0 2200 0 0 {name=Cw_ix m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 2170 0 0 {name=l221 sig_type=std_logic lab=ix}
-C {lab_pin.sym} 0 2230 0 0 {name=l222 sig_type=std_logic lab=vss}
-C {capa.sym} 300 2200 0 0 {name=Cw_ib m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 300 2170 0 0 {name=l223 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 300 2230 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {capa.sym} 600 2200 0 0 {name=Cw_enb m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 2170 0 0 {name=l225 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 600 2230 0 0 {name=l226 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 2800 0 0 {name=RDSXD W=0.35 L=193 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2770 0 0 {name=l227 sig_type=std_logic lab=deg_msxd}
 C {lab_pin.sym} 0 2830 0 0 {name=l228 sig_type=std_logic lab=vss}

@@ -246,10 +246,10 @@ test that now covers it.
        the schematics.
      - minor
      - Estimated well-junction capacitors (Cwell_*) on those bodies until the
-       cell is drawn; lact_reference is drawn with its wells, which its
-       extraction carries.
-     - every whole-circuit bench; signoff/lact_reference.toml (DRC, LVS and
-       the extracted netlist).
+       cell is drawn; lact_reference and lact_integrator are drawn with their
+       wells, which their extractions carry.
+     - every whole-circuit bench; signoff/lact_reference.toml and
+       signoff/lact_integrator.toml (DRC, LVS and the extracted netlist).
    * - C9
      - The ramp-start figure measured drift within a ramp and missed a
        constant error.

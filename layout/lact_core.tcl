@@ -130,14 +130,14 @@ pin vss m3 [expr {-$edge}] [expr {-$edge}] [expr {-$edge + 2.0}] [expr {-$edge +
 finish lact_caps
 
 # ----------------------------------------------------------------------------
-# lact_reference
+# Rows of kit devices
 # ----------------------------------------------------------------------------
 # Every device is a kit cell drawn by Magic's generator, with its own tap
 # ring. Each terminal leaves its ring on metal1 to a via1 pad: the left
 # diffusion (d) and the gate rise to the channel above the row, the right
 # diffusion (s) and the ring (b) fall to the channel below. A channel holds
-# one metal3 track a net, and nets that meet in more than one channel join
-# on metal4 buses at the right.
+# one metal3 track a net, and every net joins its tracks on a metal4 bus at
+# the right, labelled with its name.
 
 proc device {model w l} {
     set cell ${model}_[string map {. p} $w]_[string map {. p} $l]
@@ -167,11 +167,80 @@ proc device {model w l} {
     return $cell
 }
 
+# res_high_po of w = 0.35 um folded into bars of equal length in one ring,
+# joined in series at alternate ends. Both ends leave below the ring and
+# the ring above it.
+proc resistor {l} {
+    set bars [bars $l]
+    set cell res_high_po_[string map {. p} $l]
+    if {[cellname list exists $cell] == 0} {
+        load $cell -force
+        box 0 0 0 0
+        set bar [expr {double($l) / $bars}]
+        set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $bar nx $bars guard 1]]
+        sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+
+        set xe [expr {($bars - 1) * 0.415}]
+        set ye [expr {$bar / 2.0 + 1.0}]
+        for {set i 0} {$i < $bars - 1} {incr i} {
+            set x [expr {$i * 0.83 - $xe}]
+            set y [expr {$i % 2 ? -$ye : $ye}]
+            rect li [expr {$x - 0.175}] [expr {$y - 0.3}] [expr {$x + 1.005}] [expr {$y + 0.3}]
+        }
+        set ry [expr {[resy $l] + 0.55}]
+        foreach x [list [expr {-$xe}] $xe] {
+            rect viali [expr {$x - 0.085}] [expr {-$ye - 0.17}] [expr {$x + 0.085}] [expr {-$ye + 0.17}]
+            rect m1 [expr {$x - 0.145}] [expr {-$ry}] [expr {$x + 0.145}] [expr {-$ye + 0.23}]
+            via1pad $x [expr {-$ry}]
+        }
+        set rb [resy $l]
+        rect li -0.2 [expr {$rb - 0.1}] 0.2 [expr {$rb + 0.8}]
+        rect viali -0.2 [expr {$rb + 0.42}] 0.2 [expr {$rb + 0.68}]
+        via1pad 0 $ry
+    }
+    return $cell
+}
+
 # half sizes of a drawn device: ring outside and pad rows
 proc ringx {l} { expr {$l / 2.0 + 0.8} }
 proc ringy {w model} { expr {$w / 2.0 + ([string match p* $model] ? 0.915 : 0.87)} }
 proc halfx {l} { expr {$l / 2.0 + 1.6} }
 proc halfy {w} { expr {$w / 2.0 + 1.72} }
+proc bars {l} { expr {$l > 100 ? 4 : 2} }
+proc resx {l} { expr {([bars $l] - 1) * 0.415 + 0.825} }
+proc resy {l} { expr {double($l) / [bars $l] / 2.0 + 2.73} }
+
+proc extent {model w l} {
+    if {$model eq "res_high_po"} {
+        return [list [expr {[resx $l] + 0.8}] [expr {[resy $l] + 0.85}]]
+    }
+    return [list [halfx $l] [halfy $w]]
+}
+
+# terminal pads: net, offset from the device centre, channel above or below
+proc terminals {model w l nets} {
+    if {$model eq "res_high_po"} {
+        lassign $nets r0 r1 b
+        set xe [expr {([bars $l] - 1) * 0.415}]
+        set ry [expr {[resy $l] + 0.55}]
+        return [list $r0 [expr {-$xe}] [expr {-$ry}] d $r1 $xe [expr {-$ry}] d $b 0 $ry u]
+    }
+    lassign $nets d g s b
+    set rx [expr {[ringx $l] + 0.55}]
+    set ry [expr {[ringy $w $model] + 0.55}]
+    return [list $d [expr {-$rx}] 0 u $s $rx 0 d $g 0 $ry u $b 0 [expr {-$ry}] d]
+}
+
+# tracks and buses in the order of the cell's list where it sets one
+proc arrange {nets} {
+    global order
+    set nets [lsort -unique $nets]
+    if {![info exists order]} { return $nets }
+    return [lsort -command {apply {{a b} {
+        global order
+        expr {[lsearch -exact $order $a] - [lsearch -exact $order $b]}
+    }}} $nets]
+}
 
 proc via1pad {x y} {
     rect m1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -179,6 +248,154 @@ proc via1pad {x y} {
     rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
+# Sequential placement of one row: name model w l nets, left to right
+proc row {list row {x 0.0}} {
+    set placed {}
+    set last 0.0
+    foreach {name model w l nets} $list {
+        set half [lindex [extent $model $w $l] 0]
+        set x [expr {$x + $last + $half + 0.6}]
+        lappend placed [list $name $model $x $row $w $l $nets]
+        set last $half
+    }
+    return $placed
+}
+
+# Channel k lies below row k. Stubs rising from the row below land on the
+# lower tracks and stubs falling from the row above on the upper ones, so
+# the two never cross. Extra entries {net k side} add well taps; channel
+# clear is kept 8 um tall to hold the rows below clear of the deep n-well.
+proc channels {placed extra clear} {
+    global chan track rowy
+    array unset chan
+    array unset track
+    array unset rowy
+    set rows 0
+    foreach p $placed {
+        lassign $p name model x row w l nets
+        set rows [expr {max($rows, $row + 1)}]
+        foreach {net dx dy side} [terminals $model $w $l $nets] {
+            set k [expr {$side eq "u" ? $row + 1 : $row}],$side
+            if {![info exists chan($k)] || [lsearch -exact $chan($k) $net] < 0} { lappend chan($k) $net }
+        }
+    }
+    foreach {net k side} $extra {
+        if {![info exists chan($k,$side)] || [lsearch -exact $chan($k,$side) $net] < 0} { lappend chan($k,$side) $net }
+    }
+
+    # row and channel heights
+    set rowhalf {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set half 0
+        foreach p $placed {
+            lassign $p name model x r w l
+            set h [lindex [extent $model $w $l] 1]
+            if {$r == $row && $h > $half} { set half $h }
+        }
+        lappend rowhalf $half
+    }
+    set y 0.0
+    for {set k 0} {$k <= $rows} {incr k} {
+        set n 0
+        foreach side {u d} {
+            if {![info exists chan($k,$side)]} continue
+            foreach net [arrange $chan($k,$side)] {
+                set track($k,$side,$net) [expr {$y + 1.0 + $n * 1.0}]
+                incr n
+            }
+        }
+        set height [expr {2.0 + $n * 1.0}]
+        if {$k == $clear && $height < 8.0} { set height 8.0 }
+        set y [expr {$y + $height}]
+        if {$k < $rows} {
+            set rowy($k) [expr {$y + [lindex $rowhalf $k]}]
+            set y [expr {$y + 2 * [lindex $rowhalf $k]}]
+        }
+    }
+}
+
+proc stub {net k side x y} {
+    global track span
+    set yt $track($k,$side,$net)
+    rect m2 [expr {$x - 0.2}] [expr {min($y, $yt) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $yt) + 0.2}]
+    rect m3 [expr {$x - 0.25}] [expr {$yt - 0.25}] [expr {$x + 0.25}] [expr {$yt + 0.25}]
+    rect via2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+    lappend span($k,$side,$net) $x
+}
+
+# devices, pads and stubs
+proc place {top placed} {
+    global rowy span
+    array unset span
+    foreach p $placed {
+        lassign $p name model x row w l nets
+        set y $rowy($row)
+        set cell [expr {$model eq "res_high_po" ? [resistor $l] : [device $model $w $l]}]
+        load $top
+        box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+        getcell $cell child 0 0
+        foreach {net dx dy side} [terminals $model $w $l $nets] {
+            stub $net [expr {$side eq "u" ? $row + 1 : $row}] $side [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+    }
+}
+
+proc ntap {net x y k side} {
+    rect nsd [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+    rect nsc [expr {$x - 0.3}] [expr {$y - 0.085}] [expr {$x + 0.3}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.45}] [expr {$y - 0.085}] [expr {$x - 0.3}] [expr {$y + 0.085}]
+    rect li [expr {$x + 0.3}] [expr {$y - 0.085}] [expr {$x + 0.45}] [expr {$y + 0.085}]
+    rect viali [expr {$x - 0.2}] [expr {$y - 0.085}] [expr {$x + 0.2}] [expr {$y + 0.085}]
+    via1pad $x $y
+    stub $net $k $side $x $y
+}
+
+# tracks out to the buses right of x, ports first
+proc buses {ports x} {
+    global track span
+    set nets {}
+    foreach key [array names span] {
+        lassign [split $key ,] k side net
+        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    set inner {}
+    foreach net [arrange $nets] { if {$net ni $ports} { lappend inner $net } }
+    set busx [expr {$x + 3.0}]
+    set n 0
+    foreach net [concat $ports $inner] {
+        set xb [expr {$busx + $n * 1.6}]
+        set ys {}
+        foreach key [array names span *,$net] {
+            set yt $track($key)
+            rect m3 [expr {[tcl::mathfunc::min {*}$span($key)] - 0.25}] [expr {$yt - 0.25}] [expr {$xb + 0.35}] [expr {$yt + 0.25}]
+            rect via3 [expr {$xb - 0.2}] [expr {$yt - 0.2}] [expr {$xb + 0.2}] [expr {$yt + 0.2}]
+            lappend ys $yt
+        }
+        set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.35}]
+        set yb [expr {[tcl::mathfunc::max {*}$ys] + 0.35}]
+        rect m4 [expr {$xb - 0.35}] $ya [expr {$xb + 0.35}] $yb
+        if {$net in $ports} {
+            pin $net m4 [expr {$xb - 0.35}] $ya [expr {$xb + 0.35}] $yb
+        } else {
+            box [grid [expr {$xb - 0.35}]]um [grid $ya]um [grid [expr {$xb + 0.35}]]um [grid $yb]um
+            label $net c m4
+        }
+        incr n
+    }
+}
+
+proc right {placed} {
+    set right 0.0
+    foreach p $placed {
+        lassign $p name model x row w l
+        set right [expr {max($right, $x + [lindex [extent $model $w $l] 0])}]
+    }
+    return $right
+}
+
+# ----------------------------------------------------------------------------
+# lact_reference
+# ----------------------------------------------------------------------------
 # d g s b of every device, by row from the bottom; lvt groups are 3 x 3
 # with the one-unit device at the centre
 set lvt {
@@ -215,11 +432,12 @@ set nrow {
     M73 nfet_01v8 0.42 0.5 {vref pd vss vss}
 }
 
-# placements: name cell x row w l nets
+# placements: name model x row w l nets
 set placed {}
 set lvtpitch 7.8
 set grouppitch 32.0
 set group 0
+set wellx {}
 foreach {centre cnets first onets} $lvt {
     set cx [expr {12.0 + $group * $grouppitch}]
     set unit [string range $first 1 end]
@@ -237,107 +455,18 @@ foreach {centre cnets first onets} $lvt {
     lappend wellx $cx
     incr group
 }
-foreach {rowlist row} [list $prow 0 $nrow 1] {
-    set x 0.0
-    set last 0.0
-    foreach {name model w l nets} $rowlist {
-        set x [expr {$x + $last + [halfx $l] + 0.6}]
-        lappend placed [list $name $model $x $row $w $l $nets]
-        set last [halfx $l]
-    }
-}
+set placed [concat $placed [row $prow 0] [row $nrow 1]]
 
-# Channel contents: channel k lies below row k. Stubs rising from the row
-# below land on the lower tracks and stubs falling from the row above on the
-# upper ones, so the two never cross.
-array set chan {}
-foreach p $placed {
-    lassign $p name model x row w l nets
-    lassign $nets d g s b
-    foreach {net k} [list $d [expr {$row + 1}],u $g [expr {$row + 1}],u $s $row,d $b $row,d] {
-        if {![info exists chan($k)] || [lsearch -exact $chan($k) $net] < 0} { lappend chan($k) $net }
-    }
-}
 # Each deep n-well, with its ring and moat, ties to the gate of its 8-unit
 # group rather than to vdd. Its 0.43 pF to the group's p-well then rides
 # on the follower's own gate, where it adds no load to the source.
 set wellnet {t3 g2 g3 g4}
-foreach net $wellnet {
-    foreach k {2,d 3,d 5,u} {
-        if {![info exists chan($k)] || [lsearch -exact $chan($k) $net] < 0} { lappend chan($k) $net }
-    }
-}
-
-# row and channel heights
-set rowhalf {}
-for {set row 0} {$row < 5} {incr row} {
-    set half 0
-    foreach p $placed {
-        lassign $p name model x r w l
-        if {$r == $row && [halfy $w] > $half} { set half [halfy $w] }
-    }
-    lappend rowhalf $half
-}
-set tpitch 1.0
-set y 0.0
-for {set k 0} {$k <= 5} {incr k} {
-    set n 0
-    foreach side {u d} {
-        if {![info exists chan($k,$side)]} continue
-        foreach net [lsort -unique $chan($k,$side)] {
-            set track($k,$side,$net) [expr {$y + 1.0 + $n * $tpitch}]
-            incr n
-        }
-    }
-    # keep the nfet row clear of the deep n-well
-    set height [expr {2.0 + $n * $tpitch}]
-    if {$k == 2 && $height < 8.0} { set height 8.0 }
-    set y [expr {$y + $height}]
-    if {$k < 5} {
-        set rowy($k) [expr {$y + [lindex $rowhalf $k]}]
-        set y [expr {$y + 2 * [lindex $rowhalf $k]}]
-    }
-}
+set extra {}
+foreach net $wellnet { lappend extra $net 2 d $net 3 d $net 5 u }
+channels $placed $extra 2
 
 load lact_reference -force
-
-# devices, pads and stubs
-array unset span
-proc stub {net k side x y} {
-    global track span
-    set yt $track($k,$side,$net)
-    rect m2 [expr {$x - 0.2}] [expr {min($y, $yt) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $yt) + 0.2}]
-    rect m3 [expr {$x - 0.25}] [expr {$yt - 0.25}] [expr {$x + 0.25}] [expr {$yt + 0.25}]
-    rect via2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-    lappend span($k,$side,$net) $x
-}
-
-foreach p $placed {
-    lassign $p name model x row w l nets
-    lassign $nets d g s b
-    set y $rowy($row)
-    set cell [device $model $w $l]
-    load lact_reference
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    getcell $cell child 0 0
-
-    set rx [expr {[ringx $l] + 0.55}]
-    set ry [expr {[ringy $w $model] + 0.55}]
-    stub $d [expr {$row + 1}] u [expr {$x - $rx}] $y
-    stub $s $row d [expr {$x + $rx}] $y
-    stub $g [expr {$row + 1}] u $x [expr {$y + $ry}]
-    stub $b $row d $x [expr {$y - $ry}]
-}
-
-proc ntap {net x y k side} {
-    rect nsd [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
-    rect nsc [expr {$x - 0.3}] [expr {$y - 0.085}] [expr {$x + 0.3}] [expr {$y + 0.085}]
-    rect li [expr {$x - 0.45}] [expr {$y - 0.085}] [expr {$x - 0.3}] [expr {$y + 0.085}]
-    rect li [expr {$x + 0.3}] [expr {$y - 0.085}] [expr {$x + 0.45}] [expr {$y + 0.085}]
-    rect viali [expr {$x - 0.2}] [expr {$y - 0.085}] [expr {$x + 0.2}] [expr {$y + 0.085}]
-    via1pad $x $y
-    stub $net $k $side $x $y
-}
+place lact_reference $placed
 
 # isolated p-wells: deep n-well with its n-well ring, and an n-well moat
 # that parts the centre device's well from the outer eight
@@ -372,40 +501,115 @@ foreach cx $wellx net $wellnet {
     ntap $net [expr {$cx - 1.8}] [expr {$my0 - 0.5}] 3 d
 }
 
-# tracks out to the buses
-set right 0.0
-foreach p $placed {
-    lassign $p name model x row w l
-    set right [expr {max($right, $x + [halfx $l])}]
-}
+set right [right $placed]
 foreach cx $wellx { set right [expr {max($right, $cx + $lvtpitch + 5.0)}] }
-set ports {vdd vss nbias pbias pd vref}
-set nets {}
-foreach key [array names span] {
-    lassign [split $key ,] k side net
-    if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
-}
-set inner {}
-foreach net [lsort $nets] { if {$net ni $ports} { lappend inner $net } }
-set nets [concat $ports $inner]
-set busx [expr {$right + 3.0}]
-set n 0
-foreach net $nets {
-    set xb [expr {$busx + $n * 1.6}]
-    set ys {}
-    foreach key [array names span *,$net] {
-        set yt $track($key)
-        rect m3 [expr {[tcl::mathfunc::min {*}$span($key)] - 0.25}] [expr {$yt - 0.25}] [expr {$xb + 0.35}] [expr {$yt + 0.25}]
-        rect via3 [expr {$xb - 0.2}] [expr {$yt - 0.2}] [expr {$xb + 0.2}] [expr {$yt + 0.2}]
-        lappend ys $yt
-    }
-    set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.35}]
-    set yb [expr {[tcl::mathfunc::max {*}$ys] + 0.35}]
-    rect m4 [expr {$xb - 0.35}] $ya [expr {$xb + 0.35}] $yb
-    if {$net in $ports} { pin $net m4 [expr {$xb - 0.35}] $ya [expr {$xb + 0.35}] $yb }
-    incr n
-}
+buses {vdd vss nbias pbias pd vref} $right
 
 finish lact_reference
+
+# ----------------------------------------------------------------------------
+# lact_integrator
+# ----------------------------------------------------------------------------
+# Loop units in one row, the p and n device of each loop position side by
+# side and the pairs alternating p n, n p, so both halves have their
+# centroid at the row's middle. The level stack and followers sit in the
+# row above. Both rows share one deep n-well at vdd, and an n-well sheet
+# over it leaves each unit a p-well of its own, tied by its ring to its
+# body net, so every unit is drawn alike whatever its body.
+set loop {
+    MINp {inp inp vss vss}       MINn {inn inn vss vss}
+    MAn  {iafn iafn inn inn}     MAp  {iafp iafp inp inp}
+    MBp  {vdl iafp dp dp}        MBn  {vdl iafn dn dn}
+    MCn  {iagn iagn dn dn}       MCp  {iagp iagp dp dp}
+    MDp  {vdl iagp cp cp}        MDn  {vdl iagn cn cn}
+    MXn  {cp cn vss vss}         MXp  {cn cp vss vss}
+    MOp  {ocp cp vss vss}        MOn  {ocn cn vss vss}
+    MKn  {odn iagp ocn ocn}      MKp  {odp iagn ocp ocp}
+}
+set stack {
+    MSF1 {vdd s3 vdl vdl}        MSF2 {vdd s3 vdl vdl}
+    MS1  {s1 s1 vss vss}         MS2  {s2 s2 s1 s1}
+    MS3  {s3 s3 s2 s2}           MSF3 {vdd s3 vdl vdl}
+    MSF4 {vdd s3 vdl vdl}
+}
+# mirrors, sinks and resistors mirrored about the middle of their rows,
+# the sink diodes at the centre and the output diodes' units at the ends
+set prow {
+    MPDp1 pfet_01v8 5 2 {odp odp vdd vdd}     MPDn1 pfet_01v8 5 2 {odn odn vdd vdd}
+    MPAp  pfet_01v8 5 2 {outpa odp vdd vdd}   MPAn  pfet_01v8 5 2 {outna odn vdd vdd}
+    MPBn  pfet_01v8 5 2 {outnb odn vdd vdd}   MPBp  pfet_01v8 5 2 {outpb odp vdd vdd}
+    MPDn2 pfet_01v8 5 2 {odn odn vdd vdd}     MPDp2 pfet_01v8 5 2 {odp odp vdd vdd}
+    MPS   pfet_01v8 4 4 {s3 pbias vdd vdd}    MENP  pfet_01v8 1 0.5 {enb en vdd vdd}
+}
+set nrow {
+    MSAP nfet_01v8 8 8 {inp ix deg_msap vss}      MSXP nfet_01v8 8 8 {cp ix deg_msxp vss}
+    MSBP nfet_01v8 32.5 8 {dp ib deg_msbp vss}    MSXD nfet_01v8 8 8 {ix ix deg_msxd vss}
+    MSBD nfet_01v8 16 8 {ib ib deg_msbd vss}      MSBN nfet_01v8 32.5 8 {dn ib deg_msbn vss}
+    MSXN nfet_01v8 8 8 {cn ix deg_msxn vss}       MSAN nfet_01v8 8 8 {inn ix deg_msan vss}
+    MDSP nfet_01v8 1 1 {cp enb vss vss}           MDSN nfet_01v8 1 1 {cn enb vss vss}
+    MENN nfet_01v8 1 0.5 {enb en vss vss}
+}
+set rrow {
+    RDSAP res_high_po 0.35 193 {vss deg_msap vss}    RDSXP res_high_po 0.35 193 {vss deg_msxp vss}
+    RDSBP res_high_po 0.35 95 {vss deg_msbp vss}     RDSXD res_high_po 0.35 193 {vss deg_msxd vss}
+    RDSBD res_high_po 0.35 193 {vss deg_msbd vss}    RDSBN res_high_po 0.35 95 {vss deg_msbn vss}
+    RDSXN res_high_po 0.35 193 {vss deg_msxn vss}    RDSAN res_high_po 0.35 193 {vss deg_msan vss}
+}
+
+# placements: name model x row w l nets
+set left 6.0
+set placed [concat [row $prow 0 $left] [row $nrow 1 $left] [row $rrow 2 $left]]
+set units {}
+set n 0
+foreach {name nets} $loop {
+    set x [expr {$left + 4.31 + $n * $lvtpitch}]
+    lappend placed [list $name nfet_01v8_lvt $x 3 40 4 $nets]
+    lappend units $x 3
+    incr n
+}
+set n 0
+foreach {name nets} $stack {
+    set x [expr {$left + 4.31 + (4.5 + $n) * $lvtpitch}]
+    lappend placed [list $name nfet_01v8_lvt $x 4 40 4 $nets]
+    lappend units $x 4
+    incr n
+}
+set x0 $left
+set x1 [expr {$left + 8.62 + 15 * $lvtpitch}]
+
+# The p nets take the lower tracks and buses and the n nets the upper
+# ones, in the same sequence, so that no two nets of a pair run side by
+# side. Their coupling would add to the differential capacitance that the
+# replica does not see.
+set order {
+    inp iafp iagp dp cp ocp odp outpa outpb deg_msap deg_msxp deg_msbp
+    vdd vss vdl s1 s2 s3 ix ib deg_msxd deg_msbd pbias en enb
+    inn iafn iagn dn cn ocn odn outna outnb deg_msan deg_msxn deg_msbn
+}
+set extra {vdd 5 u}
+channels $placed $extra 3
+
+load lact_integrator -force
+place lact_integrator $placed
+
+# deep n-well and n-well sheet, one p-well hole a unit, 0.3 um clear of
+# the unit's tap ring and 1.03 um inside the deep n-well's edge
+set y0 [expr {$rowy(3) - 21.35 - 1.03}]
+set y1 [expr {$rowy(4) + 21.35 + 1.03}]
+rect dnwell $x0 $y0 $x1 $y1
+rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+foreach {x row} $units {
+    box [grid [expr {$x - 3.28}]]um [grid [expr {$rowy($row) - 21.35}]]um [grid [expr {$x + 3.28}]]um [grid [expr {$rowy($row) + 21.35}]]um
+    erase nwell
+}
+foreach row {3 4} {
+    ntap vdd [expr {$x0 + 0.315}] $rowy($row) 5 u
+    ntap vdd [expr {$x1 - 0.315}] $rowy($row) 5 u
+}
+
+buses {inp iafp iagp cp outpa outpb vdd vss ix ib pbias en inn iafn iagn cn outna outnb} \
+    [expr {max([right $placed], $x1 + 1.0)}]
+
+finish lact_integrator
 
 quit -noprompt

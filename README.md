@@ -95,6 +95,7 @@ simulated on the extracted netlist only:
 | lact_reference | vref | 268 to 364 mV | 273.6 to 359.0 mV |
 | lact_reference | vref to vss after pd rises | at most 1 us | 0.30 to 0.73 us |
 | lact_reference | vref within 0.1% after pd falls | at most 10 us | 7.7 to 9.0 us |
+| lact_integrator | DC current gain of one integrator, 0.75 uA bias | 0.05 to 0.6 dB | 0.12 to 0.39 dB |
 
 The layouts are drawn by layout/lact_core.tcl (Magic) and pictured by
 layout/render.py.
@@ -103,9 +104,60 @@ layout/render.py.
 
 ![lact_reference](doc/lact_reference.png)
 
+![lact_integrator](doc/lact_integrator.png)
+
+lact_integrator places its sixteen loop units in one row. The p and n
+device of each loop position stand side by side, and the pairs alternate
+between p n and n p. Both halves then have their centroid at the middle
+of the row. The level stack and its four followers fill a second row above.
+Both rows lie in one deep n-well tied to vdd, under an n-well sheet with a
+hole for each unit, so every unit has its own p-well tied by its ring to
+its body net (inp, inn, dp, dn, cp, cn, ocp, ocn, s1, s2, vdl or vss) and
+every unit is drawn alike. The mirrors, sinks and degeneration resistors
+are placed mirror-symmetric about the middle of their rows, with the sink
+diodes at the centre and the two units of each output diode at the ends. Each res_high_po is folded into bars of equal length in one
+ring (four of 48.25 um or two of 47.5 um). The p nets and the n nets take
+their tracks and buses in the same sequence from opposite ends, because
+cp and cn on neighbouring tracks and buses coupled by 34 fF, which adds to
+the differential capacitance that the replica does not see. They now
+couple by 11 fF. The extraction holds 4.0 pF
+(lact_integrator.wiring_fF from `signoff run signoff/lact_integrator.toml`),
+of which 2.0 pF lies between vdd and vss in the deep n-well, and cp and cn
+carry 0.14 pF each.
+
+The table below compares the whole circuit at tt with the extracted
+integrators (`signoff sim signoff/lact.toml cal` and `wake`, `--corner tt
+--samples 0`) against the schematic integrators of the sign-off run in the
+results above. Both use the drawn lact_caps and lact_reference.
+
+| figure | schematic integrators | extracted integrators |
+|---|---|---|
+| calibrated code | 19 | 19 |
+| cutoff after calibration | 201.16 kHz | 199.02 kHz |
+| cutoff at code 32 | 231.3 kHz | 228.9 kHz |
+| DC gain | +0.33 dB | +0.20 dB |
+| THD at 50 kHz | -40.2 dBc | -40.1 dBc |
+| input-referred noise | 189.9 uV | 191.1 uV |
+| enabled power | 84.2 uW | 84.2 uW |
+| enable to settled output | 50.5 us | 50.5 us |
+| power-down current after a sleep | 19.9 nA | 23.2 nA |
+
+The DC gain falls by 0.066 dB in each integrator, because every bar of a
+folded resistor has its own heads, four in the IB diode's resistor and two
+in each IA + IB sink's. That raises the sinks' current by 0.4% and IB' by
+0.8%. The cutoff falls by 1.1%. With the schematic's estimated loads on the
+extracted devices the same response deck gives 200.8 kHz, so 1.8 kHz of the
+shift comes from the extracted capacitance, which sits on the loop nodes in
+other shares than the estimates (vdl 0.27 pF against 0.41 pF, cp 0.14 pF
+against 0.12 pF). The power-down current is still falling in its
+window (26.4 nA from 20 to 22 us after the sleep, 20.6 nA from 28 to
+30 us). The likely cause is the p-wells discharging through their
+junctions to the deep n-well at vdd, where the estimates sat at vss and
+drew nothing from the supply.
+
 The response after calibration at every corner and the wake, sleep and
-second wake at tt are drawn by doc/plots.py from the waveforms of the same
-run.
+second wake at tt are drawn by doc/plots.py from the waveforms of the
+sign-off run in the results above.
 
 ![response](doc/lact_response.png)
 
@@ -130,7 +182,7 @@ Python packages, which `.ci/run` installs from requirements.txt.
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog 13 | controller in d_cosim and its testbenches |
 | xschem | leaf cell netlists |
-| Magic | layout of lact_caps and lact_reference (layout/lact_core.tcl) |
+| Magic | layout of lact_caps, lact_reference and lact_integrator (layout/lact_core.tcl) |
 | OpenROAD-flow-scripts, Yosys | controller flow on sky130hd |
 | SKY130 PDK ($PDK_ROOT/sky130A) | device models and standard cells |
 | Python 3.11 with numpy, pytest and matplotlib | command benches, measurements, tests, plots |
