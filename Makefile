@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 # Main job: wake, calibrate and filter at typical
 all: cal
 
-build: deps netlists rtl layout
+build: deps netlists rtl layout model
 
 # Python packages that the benches, tests and plots import
 deps: build/.deps

@@ -549,3 +549,39 @@ cutoff and THD misses are those of notes 7.2 and 7.4 and stand in
 signoff/pending. The output at ff_rc_high settles 0.64 us after ready, at
 code 35. Its cause has not been traced, and it is listed in signoff/pending
 as a crossing case.
+
+10. Verilog-A model
+===================
+
+The model (model/lact.va) takes its parameters from block decks that
+benches/model.py runs at each corner, calibrates with the controller image
+through d_cosim, and is compared with lact_core at the model's own code.
+The figures below are from `signoff sim signoff/lact.toml model` at the
+corner named, schematic with the drawn lact_caps and lact_reference.
+
+10.1 Cutoff 20% low from a lost derivative
+------------------------------------------
+The first model gave 158.3 kHz at tt against 198.6 kHz for the transistors
+at the same code (18), while the product of the block responses that it
+carries gave 196.8 kHz. Internal nodes probed in the same .ac showed that
+the split's outputs, written as contributions weighted by 1e-6, followed
+the zeroth and second-order terms of the input section's output but not
+its first-order term. The split's outputs now sit on nodes of their own
+without the weight, and the model then gave 196.75 kHz.
+
+10.2 Model calibrated three codes low
+-------------------------------------
+With the replica capacitance taken from the drawn lact_caps alone (7.63 pF
+at tt) the model calibrated to code 16 against the transistors' 19. The
+ramp node also carries the preamplifier's input pair and the replica's
+switches. The bench now measures the ramp node through the comparator deck
+(7.94 pF at tt), and the model calibrates to code 18.
+
+10.3 Mirror response unstable at ss_cold
+----------------------------------------
+Fitted with one zero over two poles, the first integrator's output mirror
+gave a pole in the right half-plane at ss_cold, where its response dips to
+0.27 of its DC value near 1 MHz. Two zeros over two poles hold the mirror
+within 2% up to 1 MHz at tt, ss_cold, ss_hot and ff_cold, and the mirror
+sections now use that form.
+

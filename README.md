@@ -58,7 +58,7 @@ its 30 mismatch samples at tt, and cal its 8 at tt.
 | RGC phase margin | at least 45 deg | 69.4 | 64.9 (ff_hot) | met |
 | controller bench failures, unknowns after reset | 0 | 0, 0 | RTL | met |
 | controller flow: violations, slack slow / fast | 0, at least 0 ns | 0, 0.35 / 0.18 | sky130hd | met |
-| model against transistors | at most 3% | | | not built |
+| model against transistors | at most 3% | 1.29% | 1.29% (tt, ff_cold) | met in the model bench's own runs (section 3), not yet in a whole run |
 
 The cutoff before calibration (code 32) and after it is given below for
 each corner, from the same run, with the idle output current Io of
@@ -119,7 +119,60 @@ it is supplied from outside the IP, so the system must switch it off
 together with en. Rows that are not met stand in
 signoff/pending with their figures and reasons.
 
-## 3. Tools
+## 3. Model
+
+model/lact.va is a Verilog-A model of the whole IP, compiled by OpenVAF
+(`make model`, part of `make build`). Each integrator side follows C nVT
+dIp/dt = A Iin,p - IX Ip - In Ip, fed through the class-AB split's
+geometric-mean law, and the model adds the replica ramp, the reference 4 ln8
+nVT and the comparator with its offset. Its parameters come from block decks
+that benches/model.py runs at the corner. Only the replica's reset switch
+and the latch's speed are idealised by defaults in the source. The DAC gives
+its code-0 current and bit weights for every output, the capacitor array and
+the ramp node give their capacitances, and the reference and comparator give
+nVT and the offset. At the model's calibrated code, the input path, both
+integrators and the output stage give their measured responses. These
+include the RGC's roll-off, the peaking of each charging gate from the loop
+devices' gate capacitance, and the output mirrors. The model calibrates with
+the controller image through d_cosim, and its cutoff is compared with
+lact_core's at the same code.
+
+The table gives the model bench at each corner
+(`signoff sim signoff/lact.toml model --corner CORNER --samples 0`),
+with every cell from its schematic except the drawn lact_caps and
+lact_reference.
+
+| corner | model code | model cutoff, kHz | transistors at that code, kHz | error |
+|---|---|---|---|---|
+| tt | 18 | 196.0 | 198.6 | 1.29% |
+| ss_cold | 15 | 189.3 | 191.3 | 1.04% |
+| ss_hot | 33 | 181.1 | 183.3 | 1.18% |
+| ff_cold | 6 | 220.4 | 223.3 | 1.29% |
+| ff_hot | 23 | 214.8 | 217.5 | 1.26% |
+
+Four mismatch samples at tt (`--samples 4`) calibrated the model to codes
+17 to 20 and 193.0 to 199.6 kHz, within 0.5 to 1.8% of the transistors.
+The 30-sample row cutoff_mismatch has not been run yet.
+
+`make model-thd` calibrates the model at tt and runs THD against frequency
+with the drive of the cal bench, and writes the table to
+build/model_thd/thd.md. It gave the figures below (model, code 18, 74.4 mV
+peak differential drive).
+
+| frequency, kHz | 10 | 20 | 50 | 100 | 150 | 200 |
+|---|---|---|---|---|---|---|
+| THD, dBc | -105.8 | -100.0 | -93.2 | -90.4 | -91.0 | -92.8 |
+
+The model's THD is some 50 dB below the transistors' -40.2 dBc at 50 kHz,
+because it leaves out the sources of that distortion. Its loops follow an
+exponential law with one effective nVT, where the transistors sit in
+moderate inversion, and the node dynamics are linear sections measured at
+the idle point, so they do not slow down as a class-AB side's current falls.
+The model also carries no p-to-n mismatch inside the loops, only that of the
+DAC outputs. Its THD shows what the split's law and the measured sections
+add, and is no estimate of the circuit's.
+
+## 4. Tools
 
 The project needs the tools below, all on the machine image except the
 Python packages, which `.ci/run` installs from requirements.txt.
@@ -132,10 +185,11 @@ Python packages, which `.ci/run` installs from requirements.txt.
 | xschem | leaf cell netlists |
 | Magic | layout of lact_caps and lact_reference (layout/lact_core.tcl) |
 | OpenROAD-flow-scripts, Yosys | controller flow on sky130hd |
+| OpenVAF | compiles the Verilog-A model |
 | SKY130 PDK ($PDK_ROOT/sky130A) | device models and standard cells |
 | Python 3.11 with numpy, pytest and matplotlib | command benches, measurements, tests, plots |
 
-## 4. Use
+## 5. Use
 
 Two commands do all the set-up and work on a fresh machine:
 
@@ -143,23 +197,25 @@ Two commands do all the set-up and work on a fresh machine:
 |---|---|
 | `make` | netlists the cells, builds the controller image, then wakes and calibrates LACT at typical and prints the code and the cutoff |
 | `make test` | runs the unit tests of the measurements, the netlist rules and the controller benches |
+| `make model-thd` | calibrates the Verilog-A model at tt and writes its THD against frequency to build/model_thd/thd.md |
 
 `make signoff` runs `signoff run signoff/lact.toml`, every bench at every
 corner. Rows that are not met yet are listed, with their figures and reasons,
 in signoff/pending, which `.ci/run` prints at the end.
 
-## 5. Layout of the sources
+## 6. Layout of the sources
 
 | path | contents |
 |---|---|
 | cells/ | xschem leaf cells and symbols; cells/draw_dac.py draws the DAC arrays |
 | spice/ | lact_core.spice (analog leaves wired) and lact.spice (core, controller and bridges) |
 | rtl/ | lact_ctrl.sv, the calibration controller |
+| model/ | lact.va, the Verilog-A model of LACT |
 | benches/ | ngspice decks and Python command benches |
 | lact_meas/ | measurements: cutoff, gain, THD, settling, noise, agreement |
 | tests/ | pytest tests, Icarus benches, test inputs in tests/cases/ |
 | flow/ | OpenROAD flow settings for the controller |
 | layout/ | lact_core.tcl, the Magic script of the drawn cells, and render.py for their pictures |
-| mk/, sweeps/ | make fragments: layout, and the crossings beyond the sign-off corners (`make crossings`) |
+| mk/, sweeps/ | make fragments: layout, the model, the crossings beyond the sign-off corners (`make crossings`) and the model's THD sweep (`make model-thd`) |
 | doc/ | design notes, the review table and the pictures |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
