@@ -2,11 +2,13 @@
 # ----------------------------------------------------------------------------
 # plots.py   datasheet plots from the last sign-off run
 # ----------------------------------------------------------------------------
-"""Writes doc/lact_response.png and doc/lact_wake.png.
+"""Writes the datasheet plots in doc/.
 
-Run after `make signoff`; it reads the waveforms that the cal and wake
-benches left in build/signoff/lact/spec at each corner.
+Run after `make signoff` and `make model-thd`; it reads what the cal, wake
+and model benches left in build/signoff/lact/spec at each corner and sample,
+and the table of the THD sweep.
 """
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +23,22 @@ from lact_meas import read_complex, read_real  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "lact" / "spec"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def printed(folder, name):
+    """A figure that a command bench printed as 'name = value'."""
+    text = (folder / "command.log").read_text()
+    match = re.search(r"^%s = ([-+0-9.eE]+)\s*$" % re.escape(name), text, re.MULTILINE)
+    if not match:
+        raise SystemExit(f"{folder}: no {name} in command.log")
+    return float(match.group(1))
+
+
+def samples(bench):
+    folders = sorted((RUNS / bench).glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    if not folders:
+        raise SystemExit(f"no mismatch samples of {bench} in {RUNS}")
+    return folders
 
 
 def response():
@@ -61,6 +79,61 @@ def wake():
     figure.savefig(ROOT / "doc" / "lact_wake.png")
 
 
+def calibration():
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    places = np.arange(len(CORNERS))
+    before = [printed(RUNS / "cal" / corner, "fc_precal_khz") for corner in CORNERS]
+    after = [printed(RUNS / "cal" / corner, "fc_khz") for corner in CORNERS]
+    axes.plot(places, before, "o", color="grey", label="code 32, transistors")
+    axes.plot(places, after, "s", color="C0", label="calibrated, transistors")
+    model = [printed(folder, "fc_cal_khz") for folder in samples("model")]
+    cal = [printed(folder, "fc_khz") for folder in samples("cal")]
+    axes.plot(np.full(len(cal), len(CORNERS)), cal, "s", color="C0", alpha=0.5)
+    axes.plot(np.full(len(model), len(CORNERS) + 1), model, "^", color="C1", alpha=0.5,
+              label="calibrated, model")
+    axes.axhspan(184, 216, color="C2", alpha=0.1, label="184 to 216 kHz")
+    axes.set_xticks(list(places) + [len(CORNERS), len(CORNERS) + 1])
+    axes.set_xticklabels(CORNERS + [f"tt, {len(cal)}\nsamples", f"tt, {len(model)}\nsamples"], fontsize=8)
+    axes.set_ylabel("cutoff (kHz)")
+    axes.set_title("LACT cutoff before and after calibration")
+    axes.grid(True, axis="y", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "lact_calibration.png")
+
+
+def noise():
+    freq, (density,) = read_real(RUNS / "cal" / "tt" / "noise.txt", count=1, single_scale=True)
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.loglog(freq, density * 1e9)
+    axes.axvline(200e3, color="grey", linewidth=0.5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.set_title("LACT input-referred noise at tt, calibrated code (.noise)")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "lact_noise.png")
+
+
+def distortion(table):
+    rows = [line.split() for line in table.read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    freq = np.array([float(row[0]) for row in rows])
+    thd = np.array([float(row[1]) for row in rows])
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.semilogx(freq, thd, "o-")
+    axes.axhline(-40, color="grey", linewidth=0.5)
+    axes.set_xlabel("input frequency (kHz)")
+    axes.set_ylabel("THD (dBc)")
+    axes.set_title("LACT THD against frequency at tt, model")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "lact_thd.png")
+
+
 if __name__ == "__main__":
     response()
     wake()
+    calibration()
+    noise()
+    distortion(ROOT / "build" / "model_thd" / "thd.txt")
