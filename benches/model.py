@@ -11,7 +11,8 @@ from pathlib import Path
 from simulate import ROOT, SOURCE, BenchError, bits, includes, measured, run, setting
 from cal import CALIBRATION_END, CORE, WAKE_AT, inputs, static_logic, supplies
 from lact_meas import (MeasurementError, bit_weights, conductance_capacitance, cutoff_hz,
-                       dac_current, fc_err_pct, rational_fit, read_complex)
+                       dac_current, fc_err_pct, rational_fit, read_complex,
+                       simplest_fit)
 
 OSDI = ROOT / "build" / "model" / "lact.osdi"
 IMAGE = ROOT / "build" / "rtl" / "lact_ctrl.vvp"
@@ -27,9 +28,14 @@ OUTPUTS = [("ix1", "o1x"), ("ia1p", "o1fp"), ("ia1n", "o1fn"), ("iag1p", "o1gp")
 # Fitted forms (zeros, poles) and the band they must hold, up to five times fc
 INPUT_FORM = (2, 3)
 DRIVE_FORM = (2, 3)
-MIRROR_FORM = (2, 2)
 OUTPUT_FORM = (1, 2)
 FIT_BAND = 1e6
+
+# The mirror's response is flat to a few MHz at most corners but notches near
+# 1 MHz at ss_cold, so no one order fits every corner: the lowest order that
+# holds up to three times fc is taken, and the model carries it as 2/2.
+MIRROR_FORMS = [(1, 1), (1, 2), (2, 2)]
+MIRROR_BAND = 0.6e6
 FIT_TOLERANCE = 0.03
 
 # Stimulus of the block decks: per-side AC current and the injection frequency
@@ -410,7 +416,10 @@ def signal_parameters(work, vdd, code, caps, iq):
         if gain <= 0 or conductance <= 0:
             raise BenchError(f"integrator {index}: gain {gain:g} and conductance {conductance:g} S")
         _, *drive = fit(freq, gate / source, DRIVE_FORM, f"integrator {index} drive")
-        _, *mirror = fit(freq, out / cap, MIRROR_FORM, f"integrator {index} mirror")
+        try:
+            _, *mirror = simplest_fit(freq, out / cap, MIRROR_FORMS, MIRROR_BAND, FIT_TOLERANCE)
+        except MeasurementError as problem:
+            raise BenchError(f"integrator {index} mirror: {problem}") from None
         own = capacitance - (caps[pins[0]] + caps[pins[1]]) / 2
         values.update({
             f"c{index}p": caps[pins[0]] + own, f"c{index}n": caps[pins[1]] + own,

@@ -79,6 +79,28 @@ def rational_fit(freq, response, zeros, poles, f_max, tolerance=0.02):
     return float(gain), tuple(float(value) for value in numerator), tuple(float(value) for value in denominator)
 
 
+def simplest_fit(freq, response, forms, f_max, tolerance=0.02):
+    """The first of forms, each (zeros, poles), that fits the response over
+    the sweep up to f_max, padded with zero coefficients to the last form's
+    order. A form of too high an order for a smooth response can put a pole
+    in the right half-plane, so the lower orders come first."""
+    if not forms:
+        raise MeasurementError("no rational form to try")
+    zeros_out = max(form[0] for form in forms)
+    poles_out = max(form[1] for form in forms)
+    misses = []
+    for zeros, poles in forms:
+        try:
+            gain, numerator, denominator = rational_fit(freq, response, zeros, poles, f_max, tolerance)
+        except MeasurementError as problem:
+            misses.append(f"{zeros}/{poles}: {problem}")
+            continue
+        numerator = numerator + (0.0,) * (zeros_out - zeros)
+        denominator = denominator + (0.0,) * (poles_out - poles)
+        return gain, numerator, denominator
+    raise MeasurementError("no form fits; " + "; ".join(misses))
+
+
 # ----------------------------------------------------------------------------
 # Admittance of a node
 # ----------------------------------------------------------------------------

@@ -24,7 +24,8 @@
 `define SECTION2(u, y, n1, n2, b1, b2, a1, a2) \
     I(n1) <+ `KCL * (`TU * ddt(V(n1)) - V(n2)); \
     I(n2) <+ `KCL * ((a2) / `TU * ddt(V(n2)) + (a1) / `TU * V(n2) + V(n1) - (u)); \
-    y = V(n1) + (b1) / `TU * V(n2) + (b2) / (a2) * ((u) - V(n1) - (a1) / `TU * V(n2));
+    y = V(n1) + (b1) / `TU * V(n2) \
+        + ((b2) == 0 ? 0 : (b2) / (a2) * ((u) - V(n1) - (a1) / `TU * V(n2)));
 
 // One integrator side: C nVT dIp/dt = A Iin,p - IX Ip - In Ip
 `define SIDE(n, drive, ix, own, other, c, nvt) \
@@ -101,7 +102,7 @@ parameter real dr1_a3  = 1e-24   from (0:inf);
 parameter real mi1_b1  = 0;
 parameter real mi1_b2  = 0;
 parameter real mi1_a1  = 2e-8    from (0:inf);
-parameter real mi1_a2  = 1e-16   from (0:inf);
+parameter real mi1_a2  = 1e-16   from [0:inf);
 
 parameter real c2p     = 11e-12  from (0:inf);
 parameter real c2n     = 11e-12  from (0:inf);
@@ -115,7 +116,7 @@ parameter real dr2_a3  = 1e-24   from (0:inf);
 parameter real mi2_b1  = 0;
 parameter real mi2_b2  = 0;
 parameter real mi2_a1  = 2e-8    from (0:inf);
-parameter real mi2_a2  = 1e-16   from (0:inf);
+parameter real mi2_a2  = 1e-16   from [0:inf);
 
 // output stage: resistor, node capacitance beside the load, sink mirror
 parameter real rout    = 100e3   from (0:inf);

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from lact_meas import (MeasurementError, bit_weights, conductance_capacitance, dac_current,
-                       rational_fit, rational_response, read_complex)
+                       rational_fit, rational_response, read_complex, simplest_fit)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -169,3 +169,37 @@ def test_bit_weights_failures():
         dac_current(BASE, [UNIT] * 6, 64)
     with pytest.raises(MeasurementError, match="weights"):
         dac_current(BASE, [UNIT] * 5, 3)
+
+
+# ----------------------------------------------------------------------------
+# Lowest order that fits
+# ----------------------------------------------------------------------------
+
+def test_simplest_fit_takes_the_lowest_order_that_holds():
+    freq = sweep()
+    two_poles = 2.0 * shelf(freq, 1e12, 300e3, 900e3)
+    gain, numerator, denominator = simplest_fit(freq, two_poles, [(0, 1), (0, 2), (1, 2)], 1e6, 1e-3)
+    t1, t2 = (1 / (2 * math.pi * f) for f in (300e3, 900e3))
+    assert gain == pytest.approx(2.0, rel=1e-3)
+    assert len(numerator) == 2 and numerator[1] == pytest.approx(0.0, abs=1e-12)
+    assert denominator[1] == pytest.approx(t1 + t2, rel=1e-3)
+    # one pole alone would miss, so it is not what comes back
+    assert denominator[2] == pytest.approx(t1 * t2, rel=1e-3)
+
+
+def test_simplest_fit_pads_a_low_order():
+    freq = sweep()
+    one_pole = shelf(freq, 1e12, 200e3, 1e12)
+    gain, numerator, denominator = simplest_fit(freq, one_pole, [(0, 1), (2, 2)], 1e6, 1e-3)
+    assert numerator == (1.0, 0.0, 0.0)
+    assert denominator[1] == pytest.approx(1 / (2 * math.pi * 200e3), rel=1e-3)
+    assert denominator[2] == 0.0
+
+
+def test_simplest_fit_fails_when_no_form_holds():
+    freq = sweep()
+    three_poles = shelf(freq, 1e12, 100e3, 300e3) / (1 + 2j * math.pi * freq / (2 * math.pi * 500e3))
+    with pytest.raises(MeasurementError, match="no form fits"):
+        simplest_fit(freq, three_poles, [(0, 1)], 1e6, 1e-3)
+    with pytest.raises(MeasurementError):
+        simplest_fit(freq, three_poles, [], 1e6, 1e-3)
