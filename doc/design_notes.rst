@@ -598,3 +598,17 @@ gave a pole in the right half-plane at ss_cold, where its response dips to
 within 2% up to 1 MHz at tt, ss_cold, ss_hot and ff_cold, and the mirror
 sections now use that form.
 
+
+10.4 Mirror fit on the extracted integrators
+--------------------------------------------
+Once the integrators were simulated from their extraction, the two-zero,
+two-pole mirror fit up to 1 MHz failed at tt (a pole in the right
+half-plane near 500 MHz) and at ss_cold (4.4% off at 1.19 MHz), and no one
+order held at every corner up to 1 MHz or 2 MHz. The mirror response is
+flat to a few MHz at four corners, where the higher orders are
+ill-conditioned, and notches near 1 MHz at ss_cold. The bench now takes the
+lowest of one zero over one pole, one over two and two over two that holds
+within 3% up to 600 kHz (three times fc), and the model carries the lower
+orders with zero coefficients. It then agreed within 1.04 to 1.13% at the
+five corners (`signoff sim signoff/lact.toml model`, extracted integrators,
+capacitors and reference).
