@@ -115,11 +115,13 @@ def noise():
     figure.savefig(ROOT / "doc" / "lact_noise.png")
 
 
-def distortion(table):
-    rows = [line.split() for line in table.read_text().splitlines()
-            if line.strip() and not line.startswith("#")]
-    freq = np.array([float(row[0]) for row in rows])
-    thd = np.array([float(row[1]) for row in rows])
+def distortion(folder):
+    text = (folder / "command.log").read_text()
+    found = sorted((float(khz), float(dbc)) for khz, dbc in
+                   re.findall(r"^thd_([0-9.]+)k_dbc = ([-+0-9.eE]+)\s*$", text, re.MULTILINE))
+    if not found:
+        raise SystemExit(f"{folder}: no THD figures in command.log")
+    freq, thd = (np.array(values) for values in zip(*found))
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.semilogx(freq, thd, "o-")
     axes.axhline(-40, color="grey", linewidth=0.5)
@@ -136,4 +138,4 @@ if __name__ == "__main__":
     wake()
     calibration()
     noise()
-    distortion(ROOT / "build" / "model_thd" / "thd.txt")
+    distortion(ROOT / "build" / "model_thd" / "spec" / "model_thd" / "tt")
