@@ -136,12 +136,9 @@ REPLICA = "xrep.xm1.msky130_fd_pr__pfet_01v8"
 RAMP_NETS = ("run", "fire", "vref")
 
 
-def calibration_deck(work, vdd):
-    top = "xdut.xcore"
-    return f"""* LACT wake and calibration
-{includes(work, core_only=False)}
-{supplies(vdd)}{inputs("dc 0")}
-vclk  clkx 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
+def wake_lines(vdd):
+    """Clock, en rising at WAKE_AT, the top level and its logic loads."""
+    return f"""vclk  clkx 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk  clkx clk 50
 venx  enx 0 PWL(0 0 {WAKE_AT} 0 {WAKE_AT + 5e-9} {vdd})
 renx  enx en 50
@@ -153,19 +150,37 @@ c3    code3 0 10f
 c2    code2 0 10f
 c1    code1 0 10f
 c0    code0 0 10f
-.tran 20n {CALIBRATION_END}
+"""
+
+
+def code_measures(vdd):
+    lines = [f"meas tran t_ready when v(ready)={vdd / 2} rise=1"]
+    lines += [f"meas tran bit{index} find v(code{index}) at={CALIBRATION_END - 1e-7}" for index in range(5, -1, -1)]
+    return "\n".join(lines)
+
+
+def read_code(log, vdd, what="code"):
+    measured(log, "t_ready")
+    code = 0
+    for index in range(6):
+        level = measured(log, f"bit{index}") / vdd
+        if 0.1 < level < 0.9:
+            raise BenchError(f"{what} bit {index} sits at {level:.2f} of vdd")
+        code |= (level > 0.5) << index
+    return code
+
+
+def calibration_deck(work, vdd):
+    top = "xdut.xcore"
+    return f"""* LACT wake and calibration
+{includes(work, core_only=False)}
+{supplies(vdd)}{inputs("dc 0")}{wake_lines(vdd)}.tran 20n {CALIBRATION_END}
 .control
 set num_threads=1
 set wr_singlescale
 save ready code5 code4 code3 code2 code1 code0 {" ".join(f"{top}.{net}" for net in RAMP_NETS)} {" ".join(f"xdut.c{index}" for index in range(6))} @m.{top}.{REPLICA}[id]
 run
-meas tran t_ready when v(ready)={vdd / 2} rise=1
-meas tran bit5 find v(code5) at={CALIBRATION_END - 1e-7}
-meas tran bit4 find v(code4) at={CALIBRATION_END - 1e-7}
-meas tran bit3 find v(code3) at={CALIBRATION_END - 1e-7}
-meas tran bit2 find v(code2) at={CALIBRATION_END - 1e-7}
-meas tran bit1 find v(code1) at={CALIBRATION_END - 1e-7}
-meas tran bit0 find v(code0) at={CALIBRATION_END - 1e-7}
+{code_measures(vdd)}
 let copy = abs(@m.{top}.{REPLICA}[id])
 wrdata ramps.txt copy {" ".join(f"{top}.{net}" for net in RAMP_NETS)}
 wrdata bits.txt {" ".join(f"xdut.c{index}" for index in range(6))}
@@ -175,15 +190,7 @@ wrdata bits.txt {" ".join(f"xdut.c{index}" for index in range(6))}
 
 
 def calibrate(work, vdd):
-    log = run(work, "calibrate", calibration_deck(work, vdd))
-    measured(log, "t_ready")
-    code = 0
-    for index in range(6):
-        level = measured(log, f"bit{index}") / vdd
-        if 0.1 < level < 0.9:
-            raise BenchError(f"code bit {index} sits at {level:.2f} of vdd")
-        code |= (level > 0.5) << index
-    return code
+    return read_code(run(work, "calibrate", calibration_deck(work, vdd)), vdd)
 
 
 def settled_ramp_bias(work, vdd, codes):

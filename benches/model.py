@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from simulate import ROOT, SOURCE, BenchError, bits, includes, measured, run, setting
-from cal import CALIBRATION_END, CORE, WAKE_AT, inputs, static_logic, supplies
+from cal import CALIBRATION_END, CORE, code_measures, inputs, read_code, static_logic, supplies, wake_lines
 from lact_meas import (MeasurementError, bit_weights, conductance_capacitance, cutoff_hz,
                        dac_current, fc_err_pct, rational_fit, read_complex,
                        simplest_fit)
@@ -499,84 +499,43 @@ def model_includes(work, vdd, parameters):
 def model_calibration(work, vdd, parameters):
     deck = f"""* LACT model wake and calibration
 {model_includes(work, vdd, parameters)}
-{supplies(vdd)}{inputs("dc 0")}
-vclk  clkx 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
-rclk  clkx clk 50
-venx  enx 0 PWL(0 0 {WAKE_AT} 0 {WAKE_AT + 5e-9} {vdd})
-renx  enx en 50
-xdut  vdd vss inp inn outp outn vcm iref clk en ready code5 code4 code3 code2 code1 code0 lact
-cr    ready 0 10f
-c5    code5 0 10f
-c4    code4 0 10f
-c3    code3 0 10f
-c2    code2 0 10f
-c1    code1 0 10f
-c0    code0 0 10f
-.tran 20n {CALIBRATION_END}
+{supplies(vdd)}{inputs("dc 0")}{wake_lines(vdd)}.tran 20n {CALIBRATION_END}
 .control
 set num_threads=1
 save ready code5 code4 code3 code2 code1 code0
 run
-meas tran t_ready when v(ready)={vdd / 2} rise=1
-meas tran bit5 find v(code5) at={CALIBRATION_END - 1e-7}
-meas tran bit4 find v(code4) at={CALIBRATION_END - 1e-7}
-meas tran bit3 find v(code3) at={CALIBRATION_END - 1e-7}
-meas tran bit2 find v(code2) at={CALIBRATION_END - 1e-7}
-meas tran bit1 find v(code1) at={CALIBRATION_END - 1e-7}
-meas tran bit0 find v(code0) at={CALIBRATION_END - 1e-7}
+{code_measures(vdd)}
 .endc
 .end
 """
-    log = run(work, "model_calibrate", deck)
-    measured(log, "t_ready")
-    code = 0
-    for index in range(6):
-        level = measured(log, f"bit{index}") / vdd
-        if 0.1 < level < 0.9:
-            raise BenchError(f"model calibration: code bit {index} sits at {level:.2f} of vdd")
-        code |= (level > 0.5) << index
-    return code
+    return read_code(run(work, "model_calibrate", deck), vdd, "model calibration: code")
+
+
+def response(work, vdd, code, name, title, include_lines):
+    deck = f"""* LACT {title} at code {code}
+{include_lines}
+{supplies(vdd)}{inputs("dc 0 ac 1")}{static_logic(vdd, code)}{CORE}
+.control
+set num_threads=1
+set wr_singlescale
+ac {SWEEP}
+let h = v(outp) - v(outn)
+wrdata {name}.txt h
+.endc
+.end
+"""
+    run(work, name, deck)
+    freq, (values,) = read_complex(f"{work}/{name}.txt", count=1, single_scale=True)
+    return freq, values
 
 
 def model_response(work, vdd, code, parameters):
-    deck = f"""* LACT model response at code {code}
-{model_includes(work, vdd, parameters)}
-{supplies(vdd)}{inputs("dc 0 ac 1")}{static_logic(vdd, code)}{CORE}
-.control
-set num_threads=1
-set wr_singlescale
-ac {SWEEP}
-let h = v(outp) - v(outn)
-wrdata model_ac.txt h
-.endc
-.end
-"""
-    run(work, "model_ac", deck)
-    freq, (response,) = read_complex(f"{work}/model_ac.txt", count=1, single_scale=True)
-    return freq, response
+    return response(work, vdd, code, "model_ac", "model response", model_includes(work, vdd, parameters))
 
 
 def transistor_response(work, vdd, code):
-    deck = f"""* LACT core response at code {code}
-{includes(work, core_only=True)}
-{supplies(vdd)}{inputs("dc 0 ac 1")}{static_logic(vdd, code)}{CORE}
-.control
-set num_threads=1
-set wr_singlescale
-ac {SWEEP}
-let h = v(outp) - v(outn)
-wrdata transistor_ac.txt h
-.endc
-.end
-"""
-    run(work, "transistor_ac", deck)
-    freq, (response,) = read_complex(f"{work}/transistor_ac.txt", count=1, single_scale=True)
-    return freq, response
+    return response(work, vdd, code, "transistor_ac", "core response", includes(work, core_only=True))
 
-
-# ----------------------------------------------------------------------------
-# Steps
-# ----------------------------------------------------------------------------
 
 def extract_and_calibrate(work, vdd):
     """Calibration parameters, the model's code, then the signal path at it."""
