@@ -472,6 +472,32 @@ circuit was 0.03% at tt and 0.19% at ff_hot on the signal path of that
 time. The reference is off after ready, so the clamp current does not
 count in the enabled power.
 
+8.3 Integrator nets coupled on their tracks
+-------------------------------------------
+In the first drawn lact_integrator, cp and cn ran on neighbouring tracks
+and buses and coupled by 34 fF, which adds to the differential capacitance
+that the replica does not see. The p nets and the n nets now take their
+tracks and buses in the same sequence from opposite ends, and they couple by
+11 fF.
+
+8.4 Integrators extracted
+-------------------------
+With the integrators simulated from their extraction (cal and wake at tt,
+`--samples 0`, against the schematic integrators with estimated loads) the
+code stayed at 19, the cutoff fell from 201.16 to 199.02 kHz, the DC gain
+from +0.33 to +0.20 dB and the power-down current after a sleep rose from
+19.9 to 23.2 nA. Each bar of a folded res_high_po has its own heads, four in
+the IB diode's resistor and two in each IA + IB sink's, which raises the
+sinks' current by 0.4% and IB' by 0.8%, so each integrator loses 0.066 dB.
+With the schematic's estimated loads on the extracted devices the same
+response deck gives 200.8 kHz, so 1.8 kHz of the cutoff's shift comes from
+the extracted capacitance, which sits on the loop nodes in other shares
+than the estimates (vdl 0.27 pF against 0.41 pF). The power-down current is
+still falling in its window (26.4 nA from 20 to 22 us after the sleep,
+20.6 nA from 28 to 30 us), most likely from the p-wells discharging through
+their junctions to the deep n-well at vdd. The gain and the cutoff were not
+retuned, because both rows keep their margins at tt.
+
 9. Crossings
 ============
 
