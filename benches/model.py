@@ -27,10 +27,10 @@ OUTPUTS = [("ix1", "o1x"), ("ia1p", "o1fp"), ("ia1n", "o1fn"), ("iag1p", "o1gp")
 # Fitted forms (zeros, poles) and the band they must hold, up to five times fc
 INPUT_FORM = (2, 3)
 DRIVE_FORM = (2, 3)
-MIRROR_FORM = (2, 2)
 OUTPUT_FORM = (1, 2)
 FIT_BAND = 1e6
 FIT_TOLERANCE = 0.03
+MIRROR_FORMS = [(2, 2, FIT_BAND), (1, 2, FIT_BAND), (2, 2, 0.8 * FIT_BAND)]
 
 # Stimulus of the block decks: per-side AC current and the injection frequency
 SIDE_AC = 0.5
@@ -46,7 +46,9 @@ SWEEP = "dec 40 1k 10meg"
 def comparator_deck(work, vdd):
     # The ramp node is the replica's capacitor behind 10 MOhm, held still for
     # each fire as between run falling and the strobe. Every fire runs with a
-    # 0.05 ns step limit, because the latch regenerates in about 0.2 ns.
+    # 0.05 ns step limit, because the latch regenerates in about 0.2 ns. The
+    # trip is read on the ramp node itself, because the node leaks up to 1 nA
+    # at the hot corners, which drops 10 mV across the feed.
     return f"""* LACT model parameters from the reference, bias and comparator
 {includes(work, core_only=True)}
 vdd    vdd 0 {vdd}
@@ -129,6 +131,11 @@ repeat 12
 end
 let trip = ($lo + $hi) / 2
 echo "trip_v = $&trip"
+set trip = $&trip
+alter vbase dc = $trip
+op
+let trip_ramp_v = v(ramp)
+print trip_ramp_v
 .endc
 .end
 """
@@ -149,7 +156,7 @@ def comparator(work, vdd):
     return {
         "cramp": measured(log, "cramp_f"),
         "nvtref": vref / (4 * math.log(8)),
-        "vos": measured(log, "trip_v") - vref,
+        "vos": measured(log, "trip_ramp_v") - vref,
         "riref": iref_v / iref_a,
         "vcm0": vcm,
         "rvcm": abs((vcm_step - vcm) / (vcm_step_a - vcm_a)),
@@ -337,11 +344,26 @@ wrdata input.txt pads split
     }, iq
 
 
-def fit(freq, response, form, what):
+def fit(freq, response, form, what, band=FIT_BAND):
     try:
-        return rational_fit(freq, response, form[0], form[1], FIT_BAND, FIT_TOLERANCE)
+        return rational_fit(freq, response, form[0], form[1], band, FIT_TOLERANCE)
     except MeasurementError as problem:
         raise BenchError(f"{what}: {problem}") from None
+
+
+def fit_mirror(freq, response, what):
+    # The extracted second integrator's mirror takes a spurious right-half-plane
+    # pole with two zeros at tt and ss_hot, and at ss_cold it has a notch near
+    # 1 MHz that two zeros miss by 3.4%, so one zero and then a band of 800 kHz
+    # are tried in turn. The agreement at the end still judges the model.
+    for zeros, poles, band in MIRROR_FORMS:
+        try:
+            gain, numerator, denominator = fit(freq, response, (zeros, poles), what, band)
+        except BenchError as problem:
+            failure = problem
+            continue
+        return gain, numerator + (0.0,) * (3 - len(numerator)), denominator
+    raise failure
 
 
 def integrators(work, vdd, code, iq):
@@ -410,7 +432,7 @@ def signal_parameters(work, vdd, code, caps, iq):
         if gain <= 0 or conductance <= 0:
             raise BenchError(f"integrator {index}: gain {gain:g} and conductance {conductance:g} S")
         _, *drive = fit(freq, gate / source, DRIVE_FORM, f"integrator {index} drive")
-        _, *mirror = fit(freq, out / cap, MIRROR_FORM, f"integrator {index} mirror")
+        _, *mirror = fit_mirror(freq, out / cap, f"integrator {index} mirror")
         own = capacitance - (caps[pins[0]] + caps[pins[1]]) / 2
         values.update({
             f"c{index}p": caps[pins[0]] + own, f"c{index}n": caps[pins[1]] + own,

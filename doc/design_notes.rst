@@ -382,16 +382,21 @@ runs of this revision show.
      - seen
    * - half an LSB at the lowest used code
      - 1.3%
-     - code 6 at ff_cold, half an LSB is 1.3% of IX (computed, not simulated)
+     - code 6 at ff_cold, half an LSB is 1.3% of IX (computed, not simulated);
+       the code is rounded down, which costs 0.5 to 3.4% (model, note 11.1)
    * - load pole over corners and temperature (not calibrated)
      - -1.8% to +1.6%
-     - not separated from the other terms
+     - -1.3% to +2.0% with the output mirror (model, note 11.2)
    * - RGC input impedance in the passband (not calibrated)
      - 1.0%
-     - 3.7% for a 20% change of the RGC's MIM Miller capacitor (note 7.4)
+     - 3.7% for a 20% change of the RGC's MIM Miller capacitor (note 7.4);
+       -2.8% to +4.3% for the input path (model, note 11.2)
    * - slope of the reference against the loops
      - 2.0%
-     - not separated from the other terms
+     - -1.8% to +3.3% (model, note 11.2)
+   * - charging-gate lift against the MIM (not in the plan)
+     - none
+     - -6.5% to +12.1% (model, note 11.3)
    * - replica current and vref during the ramps
      - 0.5%
      - 0.46% at ff_hot (ramp_err_pct)
@@ -400,10 +405,11 @@ runs of this revision show.
      - replica ratio 5/6 within 0.1% over the corners; drawn array 0.3% low
    * - total at the corners
      - 5% design target
-     - -8.4% at ss_hot and +11.6% at ff_cold against 200 kHz
+     - -9.2% at ss_hot and +11.6% at ff_cold against 200 kHz with the drawn
+       integrator (cal, note 11.1)
 
 The corner total exceeds the budget because of the terms that the
-calibration does not see, so the row is open (note 7.4).
+calibration does not see, so the row is open (notes 7.4 and 11).
 
 7.7 Output cascode headroom at ss_cold
 --------------------------------------
@@ -570,7 +576,8 @@ The model (model/lact.va) takes its parameters from block decks that
 benches/model.py runs at each corner, calibrates with the controller image
 through d_cosim, and is compared with lact_core at the model's own code.
 The figures below are from `signoff sim signoff/lact.toml model` at the
-corner named, schematic with the drawn lact_caps and lact_reference.
+corner named, schematic with the drawn lact_caps and lact_reference, and
+from note 10.4 on with the drawn lact_integrator as well.
 
 10.1 Cutoff 20% low from a lost derivative
 ------------------------------------------
@@ -598,3 +605,308 @@ gave a pole in the right half-plane at ss_cold, where its response dips to
 within 2% up to 1 MHz at tt, ss_cold, ss_hot and ff_cold, and the mirror
 sections now use that form.
 
+
+10.4 Comparator offset read through the ramp feed
+-------------------------------------------------
+The comparator deck held the ramp node behind 10 MOhm and bisected on the
+source's voltage, so the model took offsets of 3.6 mV at ss_hot and
+10.1 mV at ff_hot, and 0.0 mV at tt and the cold corners. With the source
+at the trip found at ff_hot the ramp node sat within 0.01 mV of vref, and
+1.0 nA flowed through the feed (0.03 nA with the node at half of vref). The
+offset was the drop of the ramp node's leakage across the feed, not a shift
+of the comparator. The deck now reads the ramp node itself at the trip, and
+the offset is below 0.01 mV at every corner. The model at ff_hot moved
+from code 23 to code 21, which is the code that the transistors' own
+calibration finds there (section 11). In the circuit the same leakage
+takes at most about 0.15% of the copy current near the end of a ramp, a
+term that the model leaves out.
+
+10.5 Mirror fits on the drawn integrator
+----------------------------------------
+With lact_integrator simulated from its extraction, the second integrator's
+mirror fitted with two zeros over two poles took a pole in the right
+half-plane at tt and ss_hot, and at ss_cold it has a notch near 1 MHz
+(0.38 of its DC value) that the same form missed by 3.35%. The bench now
+tries two zeros, then one zero, over the 1 MHz band, and then two zeros
+over 800 kHz, and keeps the first fit that holds. The agreement with
+lact_core at the model's code stays within 0.9 to 1.4% at the five corners.
+At ss_cold the fitted drive and mirror of that integrator both carry the
+notch, so only their product has a meaning there.
+
+11. Cutoff spread after calibration
+===================================
+
+The calibration sets IX so that the replica's ramp reaches 4 ln8 nVT in
+four clock periods, which holds IX/(C nVT) at ln8 Crep/(k C T). The filter's
+cutoff also depends on terms that the replica does not see, and these carry
+the spread over the corners. This section separates them with the model,
+traces the largest to devices, and records why no fix was made. Every model
+figure uses parameters from block decks at the corner, and every transistor
+figure uses the schematic blocks with lact_caps, lact_reference and
+lact_integrator simulated from their extraction.
+
+11.1 Cutoff at the corners
+--------------------------
+The table gives the calibrated cutoff of the transistors
+(`signoff sim signoff/lact.toml cal --corner CORNER --samples 0`), of the
+model (`signoff sim signoff/lact.toml model`, with the transistors at the
+model's code beside it), and of the model between codes (`make model-swap`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors, code and kHz
+     - model, code and kHz
+     - transistors at the model's code, kHz
+     - model between codes, code and kHz
+   * - tt
+     - 19, 199.0
+     - 18, 194.3
+     - 196.3
+     - 18.97, 199.7
+   * - ss_cold
+     - 15, 189.6
+     - 14, 185.2
+     - 187.2
+     - 14.89, 189.7
+   * - ss_hot
+     - 33, 181.7
+     - 33, 180.0
+     - 181.7
+     - 33.29, 180.9
+   * - ff_cold
+     - 7, 223.1
+     - 6, 216.1
+     - 218.7
+     - 6.82, 223.7
+   * - ff_hot
+     - 21, 211.0
+     - 21, 208.0
+     - 211.0
+     - 21.73, 212.0
+
+The controller keeps a bit while the ramp stays below the trip, so the code
+is the exact trip code rounded down. The last column finds that fraction
+from the model's ramp (the replica current at which the ramp ends at
+4 ln8 nVT plus the offset after 4 us) and holds every DAC output at its
+value interpolated between the two codes. The code that the model's
+controller found was that fraction rounded down in every run of the
+attribution. Rounding down costs 0.5% (ss_hot) to 3.4% (ff_cold) of
+cutoff, so the shares below are read between codes, where a group's share
+is not lost in a code step. The transistors' calibrated cutoffs lie within
+0.5% of the model between codes at every corner. The model calibrates one
+code below the transistors at tt, ss_cold and ff_cold, and its cutoff at a
+given code is 0.9 to 1.4% low, and the two largely offset each other.
+
+11.2 Attribution
+----------------
+`make model-swap` calibrates the model at each corner with one group of
+parameters set to its tt value, and then tt with that group set to the
+corner's value. The share of a group is the change of the cutoff between
+codes that the corner's values make, over the tt cutoff (199.7 kHz). The
+table gives the first figure of each swap with the second in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group, %
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - total, model between codes
+     - -5.0
+     - -9.4
+     - +12.0
+     - +6.2
+   * - integrator responses (drive, mirrors, loop constant)
+     - -2.8 (-3.2)
+     - -6.5 (-7.1)
+     - +11.9 (+11.3)
+     - +4.2 (+4.2)
+   * - of which charging-gate drive
+     - +7.0 (+8.5)
+     - -6.5 (-7.1)
+     - +12.1 (+11.5)
+     - +4.4 (+4.4)
+   * - of which output mirrors
+     - -11.5 (-10.1)
+     - -0.0 (-0.0)
+     - -0.3 (-0.2)
+     - -0.2 (-0.2)
+   * - input path (resistor, RGC, split)
+     - +0.9 (+1.3)
+     - -2.8 (-3.3)
+     - +4.3 (+3.4)
+     - -1.2 (-0.7)
+   * - every capacitance
+     - -0.2 (-0.3)
+     - +2.1 (+2.7)
+     - -7.7 (-5.9)
+     - -1.3 (-1.4)
+   * - of which MIM of the integrators and the replica
+     - +2.4 (+2.4)
+     - +1.9 (+2.4)
+     - -4.1 (-2.9)
+     - -2.7 (-2.9)
+   * - of which integrator node beside the MIM
+     - -0.5 (-0.7)
+     - -0.9 (-1.3)
+     - -0.6 (-0.5)
+     - -0.3 (-0.3)
+   * - of which ramp node beside the MIM
+     - -1.7 (-2.3)
+     - +1.1 (+1.6)
+     - -3.3 (-2.4)
+     - +1.9 (+1.6)
+   * - nVT of the reference and the loops
+     - -1.8 (-2.2)
+     - -0.5 (-0.6)
+     - +1.9 (+1.5)
+     - +3.3 (+3.0)
+   * - output stage and load
+     - -0.8 (-1.0)
+     - -1.3 (-1.7)
+     - +2.0 (+1.5)
+     - +1.1 (+1.0)
+   * - DAC outputs and copy ratio
+     - +0.0
+     - +0.0
+     - -0.1
+     - +0.0
+   * - comparator offset
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+
+The seven main groups add up to -4.7, -9.0, +12.4 and +6.2%, within 0.5%
+of the totals, so they hardly interact. The integrators' responses carry
+the largest share at ss_hot and ff_cold, the two corners that miss the row,
+and their sign follows the capacitor corner. Every capacitance together
+pulls the other way at those corners, because the integrator nodes hold
+2.4 pF beside 9.0 to 11.4 pF of MIM and the ramp node only 0.2 to 0.4 pF
+beside 6.8 to 8.6 pF, so Crep/C rises with the MIM. The ramp node's own
+part grows from 0.18 pF cold to 0.40 pF hot, which was not traced to
+devices. The nVT ratio moves with the
+process (0.869 at ss_cold to 0.899 at ff_hot), the input path with the
+RGC's MIM Miller capacitor and its speed, and the output stage with the
+res_high_po corner of the 100 kOhm load resistor into the fixed 2 pF. The
+comparator's offset is below 0.01 mV at every corner (note 10.4), and the
+DAC's copy ratio holds.
+
+The fitted sections stay those measured at the corner's own code when a
+swap moves the code, and the shares are model figures. At ss_cold the drive
+and mirror of the second integrator share the notch of note 10.5, so only
+their sum of -2.8% is read there.
+
+11.3 Charging-gate peaking
+--------------------------
+The charging device of each integrator side (drain vdl, gate iagp, source
+and body cp) couples the capacitor node into its own gate through its
+gate-source and gate-body capacitance. The gate sits behind the gate diode,
+whose impedance is about nVT/IAg, so near fc the node's swing returns to
+the gate and lifts the drive. The lift goes as the coupling over the
+node's capacitance, divided by gm nVT1/Id of the gate diode. That product
+stays within 1.070 to 1.092 at every corner, so the lift follows the
+capacitance ratio alone. The coupling is gate oxide, which moves by about
+7% over the corners, while the node's capacitance is mostly MIM, so
+the ratio runs high at the ff corners (capacitors low) and low at the ss
+corners. The replica compares MIM with MIM and does not see it. The table
+gives the first integrator's charging device at the model's code and the
+magnitude of each integrator's fitted drive and mirror at 200 kHz, from the
+same `make model-swap` runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - node capacitance, pF
+     - coupling, pF
+     - coupling over node
+     - drive and mirror at 200 kHz, first and second
+     - drive share, %
+   * - tt
+     - 12.57
+     - 0.713
+     - 5.67%
+     - 1.201, 1.171
+     - 0
+   * - ss_cold
+     - 13.87
+     - 0.745
+     - 5.37%
+     - 1.195, 1.149
+     - -2.8 with the mirrors
+   * - ss_hot
+     - 13.90
+     - 0.705
+     - 5.07%
+     - 1.169, 1.145
+     - -6.5
+   * - ff_cold
+     - 11.44
+     - 0.736
+     - 6.43%
+     - 1.246, 1.208
+     - +12.1
+   * - ff_hot
+     - 11.41
+     - 0.696
+     - 6.09%
+     - 1.218, 1.185
+     - +4.4
+
+The order of the coupling ratio is the order of the shares at every corner.
+The crossings of section 9 agree, with 223.9 kHz for ss transistors with the
+capacitors low and 183.4 kHz for ff transistors with them high (schematic
+integrators).
+
+11.4 Why no fix was made
+------------------------
+The lift comes from the charging device itself, which is one loop unit of
+the drawn lact_integrator, the same W and L as the reference's pairs. It can
+be made smaller only by more capacitance on the node that is not MIM, or by
+a faster gate, and both need more current to hold 200 kHz. With ideal
+capacitors of 1.25 pF and 2 pF on each of the four integrator nodes (the
+model bench with the capacitors added to its decks and to lact_core, not
+kept), the transistors at the unchanged codes gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - extra capacitance on each node
+     - tt, kHz
+     - ss_hot over tt
+     - ff_cold over tt
+   * - none
+     - 196.3
+     - 0.925
+     - 1.114
+   * - 1.25 pF
+     - 173.8
+     - 0.950
+     - 1.073
+   * - 2 pF
+     - 162.5
+     - 0.962
+     - 1.053
+
+Recentred, 1.25 pF would put ss_hot near 190 kHz and ff_cold near 215 kHz,
+but IX and every current that follows the code would have to rise by 9 to
+13% at tt (the cutoff moves up to 1.4 times as fast as IX there), against
+an enabled power of 84.2 uW at tt in the last whole run for the 90 uW
+limit. The power at that IX was not simulated. A faster gate diode needs a
+larger IAg, and IB with it to hold the loop's gain, at the same cost. A
+calibration that measures the integrator itself, or a replica that carries
+the charging device's coupling, was not tried. The comparator's offset at
+the hot corners (10.1 mV at ff_hot, 2.8% of vref) was the bench's own
+(note 10.4), so there is no offset in the circuit to remove.
+
+What was shown is that, in the model, the charging-gate lift and its
+capacitance ratio carry the largest share of the spread at both failing
+corners, and that a node capacitance outside the MIM narrows the spread
+with ideal capacitors. What was not shown is a change within the leaf
+cells and the power budget that meets the row, how mismatch adds to the
+corner spread, or the figures at the crossings with the drawn integrator.

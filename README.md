@@ -58,7 +58,7 @@ its 30 mismatch samples at tt, and cal its 8 at tt.
 | RGC phase margin | at least 45 deg | 69.4 | 64.9 (ff_hot) | met |
 | controller bench failures, unknowns after reset | 0 | 0, 0 | RTL | met |
 | controller flow: violations, slack slow / fast | 0, at least 0 ns | 0, 0.35 / 0.18 | sky130hd | met |
-| model against transistors | at most 3% | 1.29% | 1.29% (tt, ff_cold) | met in the model bench's own runs (section 3), not yet in a whole run |
+| model against transistors | at most 3% | 1.01% | 1.41% (ff_hot) | met in the model bench's own runs with the drawn integrator (section 3), not yet in a whole run |
 
 The cutoff before calibration (code 32) and after it is given below for
 each corner, from the same run, with the idle output current Io of
@@ -191,19 +191,27 @@ lact_core's at the same code.
 
 The table gives the model bench at each corner
 (`signoff sim signoff/lact.toml model --corner CORNER --samples 0`),
-with every cell from its schematic except the drawn lact_caps and
-lact_reference.
+with every cell from its schematic except the drawn lact_caps,
+lact_reference and lact_integrator, which are simulated from their
+extraction.
 
 | corner | model code | model cutoff, kHz | transistors at that code, kHz | error |
 |---|---|---|---|---|
-| tt | 18 | 196.0 | 198.6 | 1.29% |
-| ss_cold | 15 | 189.3 | 191.3 | 1.04% |
-| ss_hot | 33 | 181.1 | 183.3 | 1.18% |
-| ff_cold | 6 | 220.4 | 223.3 | 1.29% |
-| ff_hot | 23 | 214.8 | 217.5 | 1.26% |
+| tt | 18 | 194.3 | 196.3 | 1.01% |
+| ss_cold | 14 | 185.2 | 187.2 | 1.04% |
+| ss_hot | 33 | 180.0 | 181.7 | 0.94% |
+| ff_cold | 6 | 216.1 | 218.7 | 1.17% |
+| ff_hot | 21 | 208.0 | 211.0 | 1.41% |
+
+`make model-swap` calibrates the model at every corner with each group of
+its parameters set to the tt value in turn, and shows which group carries
+the spread of the calibrated cutoff. Its tables land in
+build/model_swap/spec/model_swap/CORNER/swap.md, and design notes,
+section 11, gives them with the cause that they point to.
 
 Four mismatch samples at tt (`--samples 4`) calibrated the model to codes
-17 to 20 and 193.0 to 199.6 kHz, within 0.5 to 1.8% of the transistors.
+17 to 20 and 193.0 to 199.6 kHz, within 0.5 to 1.8% of the transistors,
+in a run with the schematic lact_integrator.
 The 30-sample row cutoff_mismatch has not been run yet.
 
 `make model-thd` calibrates the model at tt and runs THD against frequency
@@ -250,6 +258,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make` | netlists the cells, builds the controller image, then wakes and calibrates LACT at typical and prints the code and the cutoff |
 | `make test` | runs the unit tests of the measurements, the netlist rules and the controller benches |
 | `make model-thd` | calibrates the Verilog-A model at tt and writes its THD against frequency to build/model_thd/thd.md |
+| `make model-swap` | calibrates the model at every corner with each parameter group at its tt value, for the cutoff spread |
 
 `make signoff` runs `signoff run signoff/lact.toml`, every bench at every
 corner. Rows that are not met yet are listed, with their figures and reasons,
@@ -268,6 +277,6 @@ in signoff/pending, which `.ci/run` prints at the end.
 | tests/ | pytest tests, Icarus benches, test inputs in tests/cases/ |
 | flow/ | OpenROAD flow settings for the controller |
 | layout/ | lact_core.tcl, the Magic script of the drawn cells, and render.py for their pictures |
-| mk/, sweeps/ | make fragments: layout, the model, the crossings beyond the sign-off corners (`make crossings`) and the model's THD sweep (`make model-thd`) |
+| mk/, sweeps/ | make fragments: layout, the model, the crossings beyond the sign-off corners (`make crossings`), the model's THD sweep (`make model-thd`) and its group swap (`make model-swap`) |
 | doc/ | design notes, the review table and the pictures |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
