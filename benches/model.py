@@ -52,7 +52,9 @@ SWEEP = "dec 40 1k 10meg"
 def comparator_deck(work, vdd):
     # The ramp node is the replica's capacitor behind 10 MOhm, held still for
     # each fire as between run falling and the strobe. Every fire runs with a
-    # 0.05 ns step limit, because the latch regenerates in about 0.2 ns.
+    # 0.05 ns step limit, because the latch regenerates in about 0.2 ns. The
+    # trip is read on the ramp node itself, because the node leaks up to 1 nA
+    # at the hot corners, which drops 10 mV across the feed.
     return f"""* LACT model parameters from the reference, bias and comparator
 {includes(work, core_only=True)}
 vdd    vdd 0 {vdd}
@@ -135,6 +137,11 @@ repeat 12
 end
 let trip = ($lo + $hi) / 2
 echo "trip_v = $&trip"
+set trip = $&trip
+alter vbase dc = $trip
+op
+let trip_ramp_v = v(ramp)
+print trip_ramp_v
 .endc
 .end
 """
@@ -155,7 +162,7 @@ def comparator(work, vdd):
     return {
         "cramp": measured(log, "cramp_f"),
         "nvtref": vref / (4 * math.log(8)),
-        "vos": measured(log, "trip_v") - vref,
+        "vos": measured(log, "trip_ramp_v") - vref,
         "riref": iref_v / iref_a,
         "vcm0": vcm,
         "rvcm": abs((vcm_step - vcm) / (vcm_step_a - vcm_a)),

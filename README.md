@@ -78,6 +78,12 @@ the controller image through d_cosim, and its cutoff is compared with
 lact_core's at the same code (row model_agreement). Over 30 mismatch
 samples at tt it gives the stretch row cutoff_mismatch.
 
+`make model-swap` calibrates the model at every corner with each group of
+its parameters set to the tt value in turn, and shows which group carries
+the spread of the calibrated cutoff. Its tables land in
+build/model_swap/spec/model_swap/CORNER/swap.md, and design notes,
+section 11, gives them with the cause that they point to.
+
 `make model-thd` calibrates the model at tt and runs THD against frequency
 with the drive of the cal bench. Its loops follow an exponential law with
 one effective nVT and carry no p-to-n mismatch, so its THD shows only what
@@ -110,6 +116,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make` | netlists the cells, builds the controller image, then wakes and calibrates LACT at typical and prints the code and the cutoff |
 | `make test` | runs the unit tests of the measurements, the netlist rules and the controller benches |
 | `make model-thd` | calibrates the Verilog-A model at tt and writes its THD against frequency to build/model_thd/thd.md |
+| `make model-swap` | calibrates the model at every corner with each parameter group at its tt value, for the cutoff spread |
 
 `make signoff` runs `signoff run signoff/lact.toml`, every bench at every
 corner. Rows that are not met yet are listed, with their figures and reasons,
@@ -128,6 +135,6 @@ in signoff/pending, which `.ci/run` prints at the end.
 | tests/ | pytest tests, Icarus benches, test inputs in tests/cases/ |
 | flow/ | OpenROAD flow settings for the controller |
 | layout/ | lact_core.tcl, the Magic script of the drawn cells, and render.py for their pictures |
-| mk/, sweeps/ | make fragments: layout, the model, the crossings beyond the sign-off corners (`make crossings`) and the model's THD sweep (`make model-thd`) |
+| mk/, sweeps/ | make fragments: layout, the model, the crossings beyond the sign-off corners (`make crossings`), the model's THD sweep (`make model-thd`) and its group swap (`make model-swap`) |
 | doc/ | datasheet, design notes, the review table, the pictures and plots.py that draws the plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
