@@ -657,9 +657,9 @@ flat to a few MHz at four corners, where the higher orders are
 ill-conditioned, and notches near 1 MHz at ss_cold. The bench now takes the
 lowest of one zero over one pole, one over two and two over two that holds
 within 3% up to 600 kHz (three times fc), and the model carries the lower
-orders with zero coefficients. It then agreed within 1.04 to 1.13% at the
-five corners (`signoff sim signoff/lact.toml model`, extracted integrators,
-capacitors and reference).
+orders with zero coefficients. With the comparator read of 10.4 it agrees
+within 1.03 to 1.37% at the five corners (`signoff sim signoff/lact.toml
+model`, extracted integrators, capacitors and reference).
 
 11. Cutoff spread after calibration
 ===================================

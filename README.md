@@ -54,7 +54,7 @@ below gives the worst corner of the main rows.
 | input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 191.1 | tt only | met |
 | enabled power | at most 90 uW | 84.2 | tt only | met |
 | power-down supply current | at most 50 nA | 23.2 | tt only | met |
-| model against transistors | at most 3% | 1.13% | 1.13% (tt, ff_hot) | met |
+| model against transistors | at most 3% | 1.13% | 1.37% (ff_hot) | met |
 
 Rows that are not met stand in signoff/pending with their figures and
 reasons, and `.ci/run` prints that list at the end.
