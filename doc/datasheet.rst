@@ -193,7 +193,7 @@ dash marks a row that the specification gives at typical only.
      - 1.04
      - 1.03
      - 1.12
-     - 1.13
+     - 1.37
      - met
    * - controller bench failures, unknowns after reset
      - 0
@@ -313,13 +313,18 @@ given beside it, with the transistors' cutoff at the model's code.
      - 234.7
      - 21
      - 211.0
-     - 23
-     - 212.9
-     - 215.3
+     - 21
+     - 208.1
+     - 211.0
 
 Calibration narrows the spread from 180.0 to 307.6 kHz to 181.7 to 223.1
-kHz, but not to the 184 to 216 kHz of the specification. Design notes
-section 7.4 and section 11 trace the remainder. Over the transistor
+kHz, but not to the 184 to 216 kHz of the specification. The remainder is
+carried mostly by the integrators' own response: the loop device that
+charges each capacitor node couples 0.70 to 0.75 pF of gate capacitance
+into its own gate, which lifts the response near the cutoff in proportion
+to that capacitance over the MIM capacitance (5.1% at ss_hot to 6.4% at
+ff_cold), and the replica does not see it. Design notes section 11 gives
+the attribution by the model, group by group. Over the transistor
 mismatch run (8 samples at tt) the cutoff after calibration stays within
 196.7 to 201.3 kHz, and over the model's mismatch run (30 samples at tt,
 stretch row) within MODELMISMATCH.
@@ -440,9 +445,15 @@ lact_integrator    50,070      4,012        DC current gain of one integrator
 
 The capacitor array is common-centroid for each integrator side and for
 the replica, with a ring of dummy units. The reference places each
-one-unit device amid its eight. The integrator interleaves its p and n
-halves, and every lvt group whose body is not vss sits in its own p-well in
-deep n-well.
+one-unit device amid its eight. The integrator places its sixteen loop
+units in one row, where the p and n device of each loop position stand
+side by side and the pairs alternate between p n and n p, so both halves
+have their centroid at the middle of the row. The level stack and its
+followers fill a second row above. Both rows lie in one deep n-well tied to
+vdd, under an n-well sheet with a hole for each unit, so every unit has its
+own p-well tied to its body net and every unit is drawn alike. The p nets
+and the n nets take their tracks from opposite ends, which keeps cp and cn
+to 11 fF of coupling.
 
 .. image:: lact_caps.png
 
@@ -456,4 +467,40 @@ deep n-well.
 The rows below are not met, and each stands in signoff/pending with its
 figure and reason.
 
-UNMET
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Row
+     - Figure
+     - Cause, with the design notes that record the attempts
+   * - cutoff after calibration (184 to 216 kHz)
+     - 181.7 kHz at ss_hot, 223.1 kHz at ff_cold
+     - The charging devices' gate capacitance lifts the integrators'
+       response by its ratio to the MIM, which the replica does not see
+       (sections 7.4 and 11).
+   * - THD at 50 kHz (-40 dBc)
+     - -38.77 dBc at ff_cold, -38.88 at ss_cold, -39.80 at ff_hot
+     - The loops run in moderate inversion and their class-AB nodes slow at
+       low current. More idle current costs noise and cutoff tracking
+       (sections 7.2 and 7.8).
+   * - THD over 8 mismatch samples at tt (project row)
+     - 5 of 8 samples above -40 dBc, worst -37.05 dBc
+     - The nominal design sits at -40.1 dBc, and p-to-n mismatch turns the
+       class-AB common mode into second harmonic (section 7.2).
+   * - output settled at ready (project row)
+     - 0.24 us late at ss_hot, 0.05 us at ff_hot
+     - The DAC's unused units stop when the code is held and kick the bias
+       lines (sections 2.8 and 7.5).
+   * - headroom budget of 50 mV (project item)
+     - split idle sink -36.1 mV, int1 cascode -3.9 mV at ss_cold; int2 IX
+       sink 5.0 mV at ss_hot
+     - Margins printed by the cal bench at the calibrated code.
+   * - THD at 50 kHz, stretch (-50 dBc)
+     - -38.77 dBc at ff_cold
+     - As the THD row. A stretch row gates nothing.
+
+A crossing outside the five corners (ff, 1.98 V, 85 C, resistors and
+capacitors high) settled 0.64 us after ready in the last run of
+`make crossings`, on the schematic integrators (design notes section 9).
+Its cause has not been traced.

@@ -104,7 +104,9 @@ yet says so.
      - A replica copy sigma of 0.5% needs 1,200 to 2,800 um2.
      - minor
      - Budget of 1 to 3%; the cutoff over mismatch is a stretch row.
-     - not built yet: the model's mismatch run is listed as open.
+     - model bench over 30 mismatch samples at tt (stretch row
+       cutoff_mismatch), where the DAC deck carries each sample's replica
+       copy against IX.
    * - R13
      - Arithmetic of the gain limit and the CI time.
      - minor
@@ -205,10 +207,12 @@ test that now covers it.
        low and a replica trim that depends on the code.
      - serious
      - The replica is five fingers of the main unit's six, a ratio that does
-       not depend on the code, and tt is centred at 201.2 kHz (code 19).
-       The cutoff still misses at ss_hot (183.3 kHz) and ff_cold
-       (223.3 kHz), because the class-AB idle current adds to the pole
-       (design notes 7.4); both stand in signoff/pending.
+       not depend on the code, and tt is centred at 199.0 kHz (code 19,
+       extracted integrators). The cutoff still misses at ss_hot
+       (181.7 kHz) and ff_cold (223.1 kHz), because the charging devices'
+       gate capacitance lifts the integrators' response by its ratio to the
+       MIM, which the replica does not see (design notes 11); both stand in
+       signoff/pending.
      - cal at every corner (rows cutoff_tt, cutoff); eight mismatch samples
        at tt (project row cutoff_mismatch_tt); make crossings, recorded in
        the design notes.
@@ -346,7 +350,10 @@ covers it.
        worth 1.7% of cutoff at the extreme corners.
      - minor
      - Budgeted at 2% in the cutoff budget.
-     - cal at every corner (row cutoff).
+     - cal at every corner (row cutoff); the model bench prints nvt_ref_mv
+       and the loops' nvt1_mv and nvt2_mv at every corner, and `make
+       model-swap` gives this term 0.5 to 3.3% of the cutoff (design notes
+       11).
    * - V5
      - The wake bench measures power with half full scale at the input,
        where the class-AB currents add about 6 uA.
