@@ -3,7 +3,7 @@ LACT calibration controller in ngspice through d_cosim on Icarus
 * ctrl_cosim.sp   Controller co-simulation with bridges and a fixed cmp
 * ----------------------------------------------------------------------------
 * cmp is high only across the decisions of bits 4 and 1, so the search ends
-* at code 45. ready rises on the 51st rising clock edge after en (52.5 us).
+* at code 45. ready rises on the 53rd rising clock edge after en (54.5 us).
 
 .param vdd = 1.8
 

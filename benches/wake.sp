@@ -38,7 +38,7 @@ rsp   sp inp 1k
 rsn   sn inn 1k
 vclk  clkx 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk  clkx clk 50
-venx  enx 0 PWL(0 0 10u 0 10.005u {vdd} 72u {vdd} 72.005u 0 104u 0 104.005u {vdd})
+venx  enx 0 PWL(0 0 10u 0 10.005u {vdd} 74u {vdd} 74.005u 0 106u 0 106.005u {vdd})
 renx  enx en 50
 
 xdut  vdd vss inp inn outp outn vcm iref clk en ready code5 code4 code3 code2 code1 code0 lact
@@ -49,7 +49,7 @@ xdut  vdd vss inp inn outp outn vcm iref clk en ready code5 code4 code3 code2 co
 .control
 set wr_singlescale
 save vdd#branch outp outn ready en code5 code4 code3 code2 code1 code0
-tran 10n 158u
+tran 10n 162u
 let diff = v(outp) - v(outn)
 let supply = -i(vdd)
 wrdata wake_out.txt diff ready supply en

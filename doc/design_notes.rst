@@ -155,6 +155,18 @@ evaluates the widths at both values. cal, wake and replica at tt gave the
 same figures as the scripted schematic (`signoff sim` with `--samples 0`,
 schematic).
 
+2.10 Output still moving at ready at ss_hot
+-------------------------------------------
+With the integrators drawn and extracted, the wake bench found the output
+outside its 1% band for 0.24 us after ready at ss_hot (code 33) and 0.05 us
+at ff_hot (code 21). The kick of note 2.8 takes longer to die out there,
+and the three attempts of notes 2.8 and 7.5 on the lines themselves cost
+power or moved the kick rather than removing it. The controller now holds
+ready for eight cycles after the final code instead of six, so ready rises
+52.5 us after en. The wake bench then gives late_settle_us of 0 at the five
+corners and settle_us of 52.5 us against the 60 us row. This departs from
+the six settling cycles of the LACT architecture, section 4.
+
 3. Bias and start-up
 ====================
 

@@ -30,6 +30,7 @@ module lact_ctrl (
     localparam logic [2:0] BOOST_LAST  = 3'd3;
     localparam logic [2:0] RAMP_START  = 3'd0;
     localparam logic [2:0] RAMP_STOP   = 3'd4;
+    localparam logic [2:0] SETTLE_LAST = 3'd7;
 
     // ------------------------------------------------------------------------
     // Enable synchroniser
@@ -128,8 +129,11 @@ module lact_ctrl (
                 end
 
                 // filter settles at the final code before ready
+                // The units of the bits that are off stop when the code is
+                // held and kick the DAC lines. The output then needs 6.3 us
+                // to settle at ss_hot, so ready waits eight cycles, not six.
                 SETTLE: begin
-                    if (count == LAST_CYCLE) begin
+                    if (count == SETTLE_LAST) begin
                         phase   <= DONE;
                         ready_q <= 1'b1;
                     end else begin

@@ -51,4 +51,4 @@ def test_cosim_deck(tmp_path):
     assert "failed" not in output.lower()
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", output, re.M)}
     assert round(figures["code"]) == 45
-    assert 52.50 < figures["ready_us"] < 52.52
+    assert 54.50 < figures["ready_us"] < 54.52

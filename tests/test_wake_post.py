@@ -13,8 +13,8 @@ from lact_meas import MeasurementError  # noqa: E402
 
 VDD = 1.8
 STEP = 50e-9
-WAKE, SLEEP, SECOND_WAKE, END = 10e-6, 72e-6, 104e-6, 158e-6
-READY, SECOND_READY = 60.5e-6, 154.5e-6
+WAKE, SLEEP, SECOND_WAKE, END = 10e-6, 74e-6, 106e-6, 162e-6
+READY, SECOND_READY = 62.5e-6, 158.5e-6
 
 
 def enable(time):
@@ -61,8 +61,8 @@ def test_known_answers(tmp_path, monkeypatch, capsys):
     assert result["pd_sleep_na"] == pytest.approx(8.0)
     assert result["pd_na"] == pytest.approx(8.0)
     assert result["on_uw"] == pytest.approx(40e-6 * VDD * 1e6)
-    assert result["ready_us"] == pytest.approx(50.5, abs=0.06)
-    assert result["settle_us"] == pytest.approx(50.5, abs=0.06)
+    assert result["ready_us"] == pytest.approx(52.5, abs=0.06)
+    assert result["settle_us"] == pytest.approx(52.5, abs=0.06)
     assert result["late_settle_us"] == 0
     assert result["code"] == 45
     assert result["code_second"] == 45

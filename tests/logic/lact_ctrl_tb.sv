@@ -13,7 +13,7 @@ module lact_ctrl_tb;
     localparam real SAMPLE_DELAY = 100.0;
     localparam int  FIRST_BIT    = 9;
     localparam int  FINAL_EDGE   = 45;
-    localparam int  READY_EDGE   = 51;
+    localparam int  READY_EDGE   = 53;
     localparam int  RANDOM_RUNS  = 40;
     localparam int  MAX_REPORTS  = 40;
 
