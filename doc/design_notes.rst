@@ -163,9 +163,8 @@ at ff_hot (code 21). Notes 2.8 and 7.5 record three earlier changes to the
 DAC lines: a boost during settling, which moved the kick to the end of the
 boost, and line diodes at four and then eight times IX0, which cost power
 and, with the heavier lines, still left the kick at ss_hot. The controller
-now holds
-ready for eight cycles after the final code instead of six, so ready rises
-52.5 us after en. The wake bench then gives late_settle_us of 0 at the five
+now holds ready for eight cycles after the final code instead of six, so
+ready rises 52.5 us after en. The wake bench then gives late_settle_us of 0 at the five
 corners and settle_us of 52.5 us against the 60 us row. This departs from
 the six settling cycles of the LACT architecture, section 4.
 
