@@ -2,8 +2,8 @@ LACT wake, sleep after calibration and second wake, half full scale at the input
 * ----------------------------------------------------------------------------
 * wake.sp   power-down current, wake, settling, power, second wake
 * ----------------------------------------------------------------------------
-* en rises at 10 us, falls at 72 us after the first calibration and rises
-* again at 104 us with the input still applied. The post script takes every
+* en rises at 10 us, falls at 74 us after the first calibration and rises
+* again at 106 us with the input still applied. The post script takes every
 * figure from the saved waveforms.
 
 .include spice/lact_dac.spice

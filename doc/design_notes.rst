@@ -164,8 +164,8 @@ DAC lines: a boost during settling, which moved the kick to the end of the
 boost, and line diodes at four and then eight times IX0, which cost power
 and, with the heavier lines, still left the kick at ss_hot. The controller
 now holds ready for eight cycles after the final code instead of six, so
-ready rises 52.5 us after en. The wake bench then gives late_settle_us of 0 at the five
-corners and settle_us of 52.5 us against the 60 us row. This departs from
+ready rises 52.5 us after en. The wake bench then gives late_settle_us of 0
+at the five corners and settle_us of 52.5 us against the 60 us row. This departs from
 the six settling cycles of the LACT architecture, section 4.
 
 3. Bias and start-up
@@ -604,9 +604,11 @@ four crossings, after the drive was corrected (note 7.8).
 Enabled power, power-down and noise are specified at tt only; the hot
 corners' power-down figures are leakage, already there from cold. The
 cutoff and THD misses are those of notes 7.2 and 7.4 and stand in
-signoff/pending. The output at ff_rc_high settles 0.64 us after ready, at
-code 35. Its cause has not been traced, and it is listed in signoff/pending
-as a crossing case.
+signoff/pending. The output at ff_rc_high settled 0.64 us after ready, at
+code 35. With ready eight cycles after the final code (note 2.10) the wake
+bench at that crossing (`signoff sim sweeps/crossings.toml wake --corner
+ff_rc_high`, extracted integrators) gives late_settle_us of 0 and
+settle_us of 52.5 us; the other crossings were not rerun.
 
 10. Verilog-A model
 ===================

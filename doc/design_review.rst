@@ -143,8 +143,10 @@ one that held is kept here with the fix and its run.
    * - 3
      - ready rises with the last code change, six cycles before the output
        has settled, and settle_us still passes.
-     - ready rises six cycles after the final code is applied (50.5 us
-       after en).
+     - ready rises eight cycles after the final code is applied (52.5 us
+       after en), two more than the plan's six, because the DAC lines'
+       kick at the held code left the output moving for 0.24 us after a
+       six-cycle ready at ss_hot (design notes 2.10).
      - logic bench checks the edge of ready; wake.late_settle_us with a
        goal of 0.
    * - 4

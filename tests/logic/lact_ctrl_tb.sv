@@ -264,6 +264,8 @@ module lact_ctrl_tb;
         interrupt(44.4, 44, 520.0);
         interrupt(44.4, 45, 5.0);
         interrupt(44.4, 50, 999.5);
+        interrupt(44.4, 52, 999.5);
+        interrupt(44.4, 53, 0.5);
         calibrate(61.3);
         for (int i = 0; i < 8; i++)
             interrupt(32.0 + ($unsigned($random(seed)) % 63001) / 1000.0,
