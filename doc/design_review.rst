@@ -362,3 +362,51 @@ covers it.
      - minor
      - The 45 uA design limit applies at that drive.
      - wake.on_uw (row power_on).
+
+5. Findings on the ready timing change
+======================================
+
+The controller's settling phase grew from six to eight cycles (design notes
+2.10), which departs from the calibration sequence of the plan. A reviewer
+who had no part in the change worked the controller's sequences in Icarus,
+every bench window that depends on ready, and the margin to the 60 us row.
+The table keeps each finding with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The pending row of settled_at_ready stays while the wake bench gives
+       0 us late at every corner, and signoff fails a pending row under
+       which nothing fails.
+     - serious
+     - The row was removed, and so was the project's crossing row at
+       ff_rc_high, which now also settles before ready.
+     - wake.late_settle_us at every corner (row settled_at_ready).
+   * - T2
+     - The datasheet, the README, the review table, the wake deck's header
+       and design notes section 9 still gave six cycles, 50.5 us, 72 us and
+       104 us.
+     - minor
+     - Each gives eight cycles, 52.5 us, 74 us and 106 us.
+     - reading; no test.
+   * - T3
+     - No fixed or random case of the controller testbench drops en at the
+       two new settling edges or at the ready edge.
+     - minor
+     - Cases at edge 52, 0.5 ns before the edge, and at edge 53, 0.5 ns
+       after it.
+     - logic bench (row logic_bench).
+
+The reviewer found sound: identical code, boost, rst, run, fire and pd
+against the previous controller over 3,000 random en pulses and 20 full
+calibrations, the 3-bit count saturating at 7, the fixed read times of the
+cal and model benches (1.5 us after ready) and the wake bench's windows,
+and settle_us of 52.5 us at the five corners and at ff_rc_high, which
+leaves 7.5 us to the 60 us row.
