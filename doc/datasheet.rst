@@ -12,7 +12,7 @@ LACT self-calibrating anti-alias low-pass filter, SKY130
 LACT is a current-mode, third-order anti-alias low-pass filter for the
 sensor inputs of a low-power microcontroller on SKY130. On every wake from
 power-down it tunes its cutoff to 200 kHz against the 1 MHz system clock,
-and it is calibrated and settled 50.5 us after en rises, so it can be
+and it is calibrated and settled 52.5 us after en rises, so it can be
 powered down between conversions.
 
 Each input pin feeds its own 100 kOhm res_high_po resistor into a
@@ -117,11 +117,11 @@ dash marks a row that the specification gives at typical only.
      - missed
    * - enable to output settled within 1%, us
      - 60 max
-     - 50.51
-     - 50.51
-     - 50.75
-     - 50.51
-     - 50.56
+     - 52.51
+     - 52.51
+     - 52.51
+     - 52.51
+     - 52.51
      - met
    * - DC gain after calibration, dB
      - -1 to +1
@@ -241,8 +241,7 @@ below, from the same run.
      - 0.03% (ss_cold) to 0.26% (ff_hot)
    * - output settled when ready rises
      - 0 us late
-     - 0 at tt, ss_cold and ff_cold; 0.24 us at ss_hot and 0.05 us at
-       ff_hot (missed)
+     - 0 at every corner
    * - common-gate current, 120 mV across the input resistor
      - 0.1 uA min
      - 0.17 uA (ff_hot) to 0.61 uA
@@ -346,16 +345,16 @@ Phase                                       Cycles  Cumulative
 synchroniser                                2       2
 bias lines, boost in the first four         6       8
 six bits of six cycles each                 36      44
-settling at the final code                  6       50
+settling at the final code                  8       52
 ==========================================  ======  ==========
 
 In each bit the replica ramps in cycles 2 to 5, the latch fires on the
 falling edge of cycle 6, and its decision is registered on the next rising
-edge. ready rises 50.51 us after en at every corner (wake bench, same run).
-At ss_hot the output is still 1% off its final value for 0.24 us after
-ready, and at ff_hot for 0.05 us, because the units of the bits that are
-off stop when the code is held and kick the DAC's bias lines (design notes
-2.8).
+edge. The units of the bits that are off stop when the code is held and
+kick the DAC's bias lines, so ready waits eight cycles at the final code,
+two more than the plan, and rises 52.51 us after en at every corner (wake
+bench, same run). The output is then inside its 1% band at every corner
+(design notes 2.10).
 
 .. image:: lact_wake.png
 
@@ -488,10 +487,6 @@ figure and reason.
      - 5 of 8 samples above -40 dBc, worst -37.05 dBc
      - The nominal design sits at -40.1 dBc, and p-to-n mismatch turns the
        class-AB common mode into second harmonic (section 7.2).
-   * - output settled at ready (project row)
-     - 0.24 us late at ss_hot, 0.05 us at ff_hot
-     - The DAC's unused units stop when the code is held and kick the bias
-       lines (sections 2.8 and 7.5).
    * - headroom budget of 50 mV (project item)
      - split idle sink -36.1 mV, int1 cascode -3.9 mV at ss_cold; int2 IX
        sink 5.0 mV at ss_hot
@@ -500,7 +495,3 @@ figure and reason.
      - -38.77 dBc at ff_cold
      - As the THD row. A stretch row gates nothing.
 
-A crossing outside the five corners (ff, 1.98 V, 85 C, resistors and
-capacitors high) settled 0.64 us after ready in the last run of
-`make crossings`, on the schematic integrators (design notes section 9).
-Its cause has not been traced.

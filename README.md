@@ -48,7 +48,7 @@ below gives the worst corner of the main rows.
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
 | cutoff after calibration | 184 to 216 kHz | 199.0 | 181.7 (ss_hot), 223.1 (ff_cold) | open |
-| enable to settled output | at most 60 us | 50.5 | 50.7 (ss_hot) | met |
+| enable to settled output | at most 60 us | 52.5 | 52.5 (every corner) | met |
 | DC gain after calibration | -1 to +1 dB | +0.20 | +0.64 (ff_cold) | met |
 | THD at 50 kHz, half-bias peak | at most -40 dBc | -40.1 | -38.8 (ff_cold) | open |
 | input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 191.1 | tt only | met |
