@@ -93,7 +93,9 @@ figure at each corner. The transistor figures come from
 the capacitor array and the reference simulated from their extracted
 layouts and every other leaf from its schematic with estimated wire loads.
 Figures marked (model) come from the Verilog-A model in the same run. A
-dash marks a row that the specification gives at typical only.
+dash marks a row that the specification gives at typical only. The plots
+of this datasheet are drawn by doc/plots.py from the waveforms of the same
+run and from `make model-thd`.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +207,7 @@ dash marks a row that the specification gives at typical only.
      - met
    * - controller flow violations, slack slow and fast, ns
      - 0, 0 min
-     - 0, 0.35, 0.18
+     - 0, 0.36, 0.19
      - --
      - --
      - --
@@ -326,7 +328,8 @@ ff_cold), and the replica does not see it. Design notes section 11 gives
 the attribution by the model, group by group. Over the transistor
 mismatch run (8 samples at tt) the cutoff after calibration stays within
 196.7 to 201.3 kHz, and over the model's mismatch run (30 samples at tt,
-stretch row) within MODELMISMATCH.
+stretch row) within 191.5 to 199.6 kHz, with the mismatch of each sample
+carried by the DAC, capacitor, reference and comparator decks.
 
 .. image:: lact_calibration.png
 
@@ -464,7 +467,11 @@ to 11 fF of coupling.
 ==============
 
 The rows below are not met, and each stands in signoff/pending with its
-figure and reason.
+figure and reason. `signoff run signoff/lact.toml --release` was run on the
+revision before the eight-cycle ready and ended SIGNOFF FAIL on the cutoff,
+THD, THD over mismatch and settled-at-ready rows, because a release allows
+no open row that the locked limits do not mark as out of reach. The last
+of these is now met.
 
 .. list-table::
    :header-rows: 1
