@@ -2,11 +2,9 @@
 # ----------------------------------------------------------------------------
 # cal.py   wake, calibrate, then filter figures at the found code
 # ----------------------------------------------------------------------------
-import sys
-
-from simulate import (ROOT, SOURCE, BenchError, bits, device, includes, measured, run,
-                      setting)
-from lact_meas import (MeasurementError, cutoff_hz, dc_gain_db, integrated_noise_rms, ramp_codes,
+from simulate import (ROOT, SOURCE, BenchError, bench_entry, bits, device, includes, measured,
+                      print_figures, run, setting)
+from lact_meas import (cutoff_hz, dc_gain_db, integrated_noise_rms, ramp_codes,
                        ramp_error_pct, ramp_intervals, read_complex, read_real, thd_dbc)
 
 WAKE_AT = 2e-6
@@ -313,26 +311,33 @@ print ix side_siemens
     return ix / siemens
 
 
+def sine_response(work, name, title, include_lines, vdd, code, amplitude, frequency, step, stop, max_step):
+    """Differential output for a sine drive at the code, from a transient."""
+    deck = f"""* LACT {title} at {frequency / 1e3:g} kHz, code {code}
+{include_lines}
+{supplies(vdd)}{inputs(f"SIN(0 {amplitude:.6g} {frequency:g})")}{static_logic(vdd, code)}{CORE}
+.control
+set num_threads=1
+set wr_singlescale
+save outp outn
+tran {step:.6g} {stop:.6g} 0 {max_step:.6g}
+let d = v(outp) - v(outn)
+wrdata {name}.txt d
+.endc
+.end
+"""
+    run(work, name, deck)
+    time, (signal,) = read_real(f"{work}/{name}.txt", count=1, single_scale=True)
+    return time, signal
+
+
 def distortion(work, vdd, code):
     # Peak current in each input resistor is half the calibrated IX.
     amplitude = drive_amplitude(work, vdd, code)
     periods = 8
     stop = periods / THD_FREQUENCY
-    deck = f"""* LACT core THD at 50 kHz, code {code}
-{includes(work, core_only=True)}
-{supplies(vdd)}{inputs(f"SIN(0 {amplitude:.6g} {THD_FREQUENCY:g})")}{static_logic(vdd, code)}{CORE}
-.control
-set num_threads=1
-set wr_singlescale
-save outp outn
-tran 10n {stop} 0 20n
-let d = v(outp) - v(outn)
-wrdata thd.txt d
-.endc
-.end
-"""
-    run(work, "thd", deck)
-    time, (signal,) = read_real(f"{work}/thd.txt", count=1, single_scale=True)
+    time, signal = sine_response(work, "thd", "core THD", includes(work, core_only=True), vdd, code,
+                                 amplitude, THD_FREQUENCY, 10e-9, stop, 20e-9)
     # The first four periods carry the start-up transient
     keep = time >= 3.5 / THD_FREQUENCY
     return thd_dbc(time[keep], signal[keep], THD_FREQUENCY, periods=4)
@@ -360,13 +365,8 @@ def main():
     figures.update({f"sat_{label}_mv": value for label, value in margins.items()})
     figures["sat_min_mv"] = min(margins.values())
     figures.update(idle)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasurementError) as problem:
-        print(f"cal: {problem}", file=sys.stderr)
-        sys.exit(1)
+    bench_entry("cal", main)

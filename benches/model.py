@@ -5,10 +5,9 @@
 import math
 import os
 import re
-import sys
 from pathlib import Path
 
-from simulate import ROOT, SOURCE, BenchError, bits, includes, measured, run, setting
+from simulate import ROOT, SOURCE, BenchError, bench_entry, bits, includes, measured, print_figures, run, setting
 from cal import CALIBRATION_END, CORE, code_measures, inputs, read_code, static_logic, supplies, wake_lines
 from lact_meas import (MeasurementError, bit_weights, conductance_capacitance, cutoff_hz,
                        dac_current, fc_err_pct, rational_fit, read_complex,
@@ -357,6 +356,21 @@ def fit(freq, response, form, what):
         raise BenchError(f"{what}: {problem}") from None
 
 
+def injections():
+    """Each integrator's capacitor nodes driven alone at INJECTION_HZ, for the
+    admittance y1 or y2 that gives its conductance and capacitance."""
+    lines = []
+    for index in (1, 2):
+        if index == 2:
+            lines += ["alter @ij1p[acmag] = 0", "alter @ij1n[acmag] = 0"]
+        lines += [f"alter @ij{index}p[acmag] = {SIDE_AC}", f"alter @ij{index}n[acmag] = {SIDE_AC}",
+                  f"ac lin 1 {INJECTION_HZ:g} {INJECTION_HZ:g}",
+                  f"let y{index} = {2 * SIDE_AC} / (v(e{index}p) - v(e{index}n))",
+                  f"let y{index}_re = real(y{index})", f"let y{index}_im = imag(y{index})",
+                  f"print y{index}_re y{index}_im"]
+    return "\n".join(lines) + "\n"
+
+
 def integrators(work, vdd, code, iq):
     first_input = (f"i1p    vdd j1p dc {iq:.6g} ac {SIDE_AC}\n"
                    f"i1n    vdd j1n dc {iq:.6g} ac {SIDE_AC} 180")
@@ -379,23 +393,7 @@ alter ch2p = 1
 alter ch2n = 1
 alter @i1p[acmag] = 0
 alter @i1n[acmag] = 0
-alter @ij1p[acmag] = {SIDE_AC}
-alter @ij1n[acmag] = {SIDE_AC}
-ac lin 1 {INJECTION_HZ:g} {INJECTION_HZ:g}
-let y1 = {2 * SIDE_AC} / (v(e1p) - v(e1n))
-let y1_re = real(y1)
-let y1_im = imag(y1)
-print y1_re y1_im
-alter @ij1p[acmag] = 0
-alter @ij1n[acmag] = 0
-alter @ij2p[acmag] = {SIDE_AC}
-alter @ij2n[acmag] = {SIDE_AC}
-ac lin 1 {INJECTION_HZ:g} {INJECTION_HZ:g}
-let y2 = {2 * SIDE_AC} / (v(e2p) - v(e2n))
-let y2_re = real(y2)
-let y2_im = imag(y2)
-print y2_re y2_im
-"""
+{injections()}"""
     log = run(work, "stages", stage_deck(work, vdd, code, first_input, control))
     at_code = {name: measured(log, f"{name}_code") for name, _ in OUTPUTS}
     load = measured(log, "@clp[capacitance]")
@@ -605,13 +603,8 @@ def main():
                "code": code, "fc_tr_khz": fc_transistor / 1e3}
     figures.update(report(parameters, code))
     (Path(work) / "model.card").write_text(model_card(parameters) + "\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasurementError) as problem:
-        print(f"model: {problem}", file=sys.stderr)
-        sys.exit(1)
+    bench_entry("model", main)

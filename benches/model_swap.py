@@ -4,12 +4,11 @@
 # ----------------------------------------------------------------------------
 import math
 import re
-import sys
 from pathlib import Path
 
-from simulate import ROOT, BenchError, device, measured, run, setting
+from simulate import ROOT, BenchError, bench_entry, device, measured, run, setting
 from model import OUTPUTS, extract_and_calibrate, model_card, model_calibration, model_response, stage_deck
-from lact_meas import MeasurementError, cutoff_hz, dac_current
+from lact_meas import cutoff_hz, dac_current
 
 REFERENCE = "tt"
 REFERENCE_CARD = ROOT / "build" / "model_swap_tt" / "spec" / "model_swap" / REFERENCE / "model.card"
@@ -228,8 +227,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasurementError) as problem:
-        print(f"model_swap: {problem}", file=sys.stderr)
-        sys.exit(1)
+    bench_entry("model_swap", main)

@@ -2,13 +2,12 @@
 # ----------------------------------------------------------------------------
 # model_thd.py   THD against frequency from the calibrated model
 # ----------------------------------------------------------------------------
-import sys
 from pathlib import Path
 
-from simulate import SOURCE, BenchError, run, setting
-from cal import CORE, inputs, static_logic, supplies
+from simulate import SOURCE, bench_entry, setting
+from cal import sine_response
 from model import extract_and_calibrate, model_includes
-from lact_meas import MeasurementError, dac_current, read_real, thd_dbc
+from lact_meas import dac_current, thd_dbc
 
 FREQUENCIES = [10e3, 20e3, 50e3, 100e3, 150e3, 200e3]
 PERIODS = 8
@@ -22,21 +21,8 @@ def distortion(work, vdd, code, parameters, frequency):
     amplitude = ix * (SOURCE + parameters["rin"])
     step = 1 / frequency / POINTS_PER_PERIOD
     name = f"thd_{frequency / 1e3:g}k"
-    deck = f"""* LACT model THD at {frequency / 1e3:g} kHz, code {code}
-{model_includes(work, vdd, parameters)}
-{supplies(vdd)}{inputs(f"SIN(0 {amplitude:.6g} {frequency:g})")}{static_logic(vdd, code)}{CORE}
-.control
-set num_threads=1
-set wr_singlescale
-save outp outn
-tran {step:.6g} {PERIODS / frequency:.6g} 0 {step:.6g}
-let d = v(outp) - v(outn)
-wrdata {name}.txt d
-.endc
-.end
-"""
-    run(work, name, deck)
-    time, (signal,) = read_real(f"{work}/{name}.txt", count=1, single_scale=True)
+    time, signal = sine_response(work, name, "model THD", model_includes(work, vdd, parameters), vdd, code,
+                                 amplitude, frequency, step, PERIODS / frequency, step)
     keep = time >= (PERIODS - KEPT - 0.5) / frequency
     return thd_dbc(time[keep], signal[keep], frequency, periods=KEPT), amplitude
 
@@ -63,8 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasurementError) as problem:
-        print(f"model_thd: {problem}", file=sys.stderr)
-        sys.exit(1)
+    bench_entry("model_thd", main)

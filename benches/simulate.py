@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from lact_meas import MeasurementError  # noqa: E402
+
 SOURCE = 1e3
 IMAGE = "lact_ctrl.vvp"
 
@@ -112,3 +114,17 @@ def measured(log, name):
     if not match:
         raise BenchError(f"{name} was not printed")
     return float(match.group(1))
+
+
+def print_figures(figures, digits=6):
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}")
+
+
+def bench_entry(name, main):
+    """Run a command bench's main; a failed simulation or measurement exits non-zero."""
+    try:
+        main()
+    except (BenchError, MeasurementError) as problem:
+        print(f"{name}: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -953,3 +953,32 @@ corners, and that a node capacitance outside the MIM narrows the spread
 with ideal capacitors. What was not shown is a change within the leaf
 cells and the power budget that meets the row, how mismatch adds to the
 corner spread, or the figures at the crossings with the drawn integrator.
+
+12. Benches and sign-off configuration
+======================================
+
+12.1 Probes lost on the extracted integrators
+---------------------------------------------
+The extraction numbers its devices afresh, so the cal bench's margin,
+idle-current and IX probes (xint1.xmsxd and the like) no longer named a
+device once lact_integrator was drawn. The bench now finds each device in
+the simulated netlist by its drain, gate, source and model. The first cut
+negated the current where the extraction exchanges drain and source, and
+the THD drive then stopped on a negative IX. ngspice's id keeps its sign
+when the terminals are exchanged (only vds flips), so the sign is no longer
+touched.
+
+12.2 Cell lists naming a cell that no longer exists
+---------------------------------------------------
+The model bench and the THD sweep were written while the DAC was one leaf,
+and after the DAC became lact_dac_bias and lact_dac_out their cell lists
+still named lact_dac, so signoff stopped with SIGNOFF ERROR before running
+them. Both lists now name the two leaves, like the cal bench's.
+
+12.3 Fault copies without the model image
+-----------------------------------------
+Once the configuration loaded build/model/lact.osdi into every simulation,
+the fault entries built only the netlists or the controller image in their
+copies, so every simulation there stopped on the missing model image and
+neither planted fault was counted as caught. Each fault's build now also
+runs `make model` (and `make layout` where its row simulates drawn cells).
