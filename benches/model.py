@@ -10,7 +10,7 @@ from pathlib import Path
 from simulate import ROOT, SOURCE, BenchError, bench_entry, bits, includes, measured, print_figures, run, setting
 from cal import CALIBRATION_END, CORE, code_measures, inputs, read_code, static_logic, supplies, wake_lines
 from lact_meas import (MeasurementError, bit_weights, conductance_capacitance, cutoff_hz,
-                       dac_current, fc_err_pct, rational_fit, read_complex,
+                       dac_current, fc_err_pct, output_stage, rational_fit, read_complex,
                        simplest_fit)
 
 OSDI = ROOT / "build" / "model" / "lact.osdi"
@@ -47,6 +47,24 @@ SWEEP = "dec 40 1k 10meg"
 # ----------------------------------------------------------------------------
 # Reference, bias and comparator
 # ----------------------------------------------------------------------------
+
+RAMP_LEVELS = 5
+
+
+def ramp_levels():
+    """The ramp node's capacitance at the middle of each of RAMP_LEVELS equal
+    steps from 0 to vref, so that their mean is the charge over the voltage of
+    a ramp that ends at vref. The junctions and the preamplifier's gate give
+    more capacitance low on the ramp than at its middle. The levels are set
+    while vref_v is still in the current plot."""
+    levels, sweeps = [], []
+    for step in range(RAMP_LEVELS):
+        levels += [f"let edge = vref_v * {(step + 0.5) / RAMP_LEVELS:g}", f"set level{step} = $&edge"]
+        sweeps += [f"alter vbase dc = $level{step}", f"ac lin 1 {RAMP_HZ:g} {RAMP_HZ:g}",
+                   "let yramp = (v(base) - v(ramp)) / 1e7 / v(ramp)",
+                   f"let cramp_{step}_f = imag(yramp) / (2 * pi * {RAMP_HZ:g})", f"print cramp_{step}_f"]
+    return "\n".join(levels) + "\n", "\n".join(sweeps) + "\n"
+
 
 def comparator_deck(work, vdd):
     # The ramp node is the replica's capacitor behind 10 MOhm, held still for
@@ -98,23 +116,16 @@ let edge = vref_v - 0.015
 set lo = $&edge
 let edge = vref_v + 0.015
 set hi = $&edge
-let edge = vref_v / 2
-set vmid = $&edge
-alter ivcm dc = 1u
+{ramp_levels()[0]}alter ivcm dc = 1u
 op
 let vcm_step_v = v(vcm)
 let vcm_step_a = i(vvcm)
 print vcm_step_v vcm_step_a
 alter ivcm dc = 0
 
-* ramp node halfway up the ramp, seen through the 10 MOhm feed
-alter vbase dc = $vmid
+* ramp node at five levels up to vref, seen through the 10 MOhm feed
 alter vbase acmag = 1
-ac lin 1 {RAMP_HZ:g} {RAMP_HZ:g}
-let yramp = (v(base) - v(ramp)) / 1e7 / v(ramp)
-let cramp_f = imag(yramp) / (2 * pi * {RAMP_HZ:g})
-print cramp_f
-alter vbase acmag = 0
+{ramp_levels()[1]}alter vbase acmag = 0
 
 alter vbase dc = $lo
 tran 0.05n 50n 0 0.05n
@@ -159,7 +170,7 @@ def comparator(work, vdd):
     if iref_a <= 0 or vcm_step_a == vcm_a:
         raise BenchError("comparator: iref or the vcm load step did not flow")
     return {
-        "cramp": measured(log, "cramp_f"),
+        "cramp": sum(measured(log, f"cramp_{step}_f") for step in range(RAMP_LEVELS)) / RAMP_LEVELS,
         "nvtref": vref / (4 * math.log(8)),
         "vos": measured(log, "trip_ramp_v") - vref,
         "riref": iref_v / iref_a,
@@ -438,15 +449,17 @@ def signal_parameters(work, vdd, code, caps, iq):
             f"mi{index}_a1": mirror[1][1], f"mi{index}_a2": mirror[1][2],
         })
 
-    # Output: the resistor, the load and the sink mirror's pole, from the
-    # transimpedance R (1 + s T/2) / ((1 + s T)(1 + s R C))
+    # Output: the resistor, the load, the sink mirror's pole and its share
     impedance = vout / (-out2)
     rout, numerator, denominator = fit(freq, impedance, OUTPUT_FORM, "output stage")
-    tsink = 2 * numerator[1]
-    total = (denominator[1] - tsink) / rout
-    if rout <= 0 or tsink <= 0 or total <= load:
-        raise BenchError(f"output: R {rout:g} Ohm, sink mirror {tsink:g} s, node {total:g} F")
-    values.update({"rout": rout, "tsink": tsink, "cout": total - load})
+    try:
+        tsink, rc, ksink = output_stage(numerator, denominator)
+    except MeasurementError as problem:
+        raise BenchError(str(problem)) from None
+    total = rc / rout
+    if rout <= 0 or total <= load:
+        raise BenchError(f"output: R {rout:g} Ohm, node {total:g} F against a load of {load:g} F")
+    values.update({"rout": rout, "tsink": tsink, "ksink": ksink, "cout": total - load})
     return values, at_code
 
 
@@ -459,9 +472,19 @@ def model_card(parameters):
     return ".model lactm lact\n" + "\n".join(lines)
 
 
-def model_core(parameters):
+# Idealised in the source: the replica's reset switch and the latch
+IDEALISED = {"grst", "tlatch", "vlatch"}
+
+
+def model_core(parameters, complete=True):
+    """The model card and a lact_core of the model. A complete card must give
+    every parameter of the source except the idealised ones, so a name that
+    a block deck misspells never falls back to its default."""
     names = model_names()
     card = {name: value for name, value in parameters.items() if name in names}
+    missing = sorted(names - IDEALISED - set(card))
+    if complete and missing:
+        raise BenchError(f"the model card lacks {', '.join(missing)}")
     return f"""{model_card(card)}
 .subckt lact_core vdd vss inp inn outp outn vcm iref en
 + c0 c1 c2 c3 c4 c5 rsti runi firei boosti pdi cmp
@@ -489,21 +512,23 @@ def link_image(work):
     link.symlink_to(IMAGE)
 
 
-def model_includes(work, vdd, parameters):
+def model_includes(work, vdd, parameters, complete=True):
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing; run make model")
     link_image(work)
     levels = os.path.relpath(LEVELS, Path(work).resolve())
     return f""".param vdd={vdd}
-{model_core(parameters)}
+{model_core(parameters, complete)}
 .include {levels}
 .model lact_ctrl d_cosim simulation="ivlng" sim_args=["{IMAGE.name}"] delay=1n
 """
 
 
 def model_calibration(work, vdd, parameters):
+    # The signal path is measured at the model's own code after this, and
+    # takes no part in the ramp or the comparator.
     deck = f"""* LACT model wake and calibration
-{model_includes(work, vdd, parameters)}
+{model_includes(work, vdd, parameters, complete=False)}
 {supplies(vdd)}{inputs("dc 0")}{wake_lines(vdd)}.tran 20n {CALIBRATION_END}
 .control
 set num_threads=1
@@ -567,7 +592,7 @@ def extract_and_calibrate(work, vdd):
 
 UNITS = {"nvtref": ("nvt_ref_mv", 1e3), "vos": ("offset_mv", 1e3), "crep": ("cramp_pf", 1e12), "crep_drawn": ("crep_pf", 1e12),
          "rin": ("rin_kohm", 1e-3), "kq": ("split_idle_per_ix", 1), "rout": ("rout_kohm", 1e-3),
-         "cout": ("cout_pf", 1e12), "tsink": ("sink_pole_mhz", None),
+         "cout": ("cout_pf", 1e12), "tsink": ("sink_pole_mhz", None), "ksink": ("sink_share", 1),
          "c1p": ("c1p_pf", 1e12), "c1n": ("c1n_pf", 1e12), "c2p": ("c2p_pf", 1e12),
          "c2n": ("c2n_pf", 1e12), "cnode1": ("cnode1_pf", 1e12), "cnode2": ("cnode2_pf", 1e12),
          "nvt1": ("nvt1_mv", 1e3), "nvt2": ("nvt2_mv", 1e3), "ka1": ("ka1", 1), "ka2": ("ka2", 1),

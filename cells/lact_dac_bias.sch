@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {lact_dac_bias  fixed lines, boost and power-down of the current DAC} 0 -520 0 0 0.5 0.5 {}
-T {MNR sinks 8 x IX0 (6.72 uA) from nbias into MPR, a diode of 8 x 64 main units, so a main unit carries IX0/64. MNC and MPC set the cascode line vdc at 4 uA.} 0 -460 0 0 0.25 0.25 {}
-T {The units of the bits that are off stop when the code is held and kick both lines. Line diodes at eight times IX0 bring the lines back within the six settling cycles before ready.} 0 -430 0 0 0.25 0.25 {}
+T {MNR sinks 8 x IX0 from nbias into MPR, a diode of 8 x 64 main units, so a main unit carries IX0/64. MNC and MPC set the cascode line vdc. MNR and MNC sit in a wider model bin than the nbias diode and carry about 12% more than their width ratio (7.5 and 4.4 uA at tt), so IX0 is 0.93 uA, not the 0.84 uA of the ratio.} 0 -460 0 0 0.25 0.25 {}
+T {Line diodes at eight times IX0 keep the replica current within 0.5% of its settled value from the first ramp after the boost. The units of the bits that are off stop when the code is held and kick both lines, so ready waits eight cycles at the final code.} 0 -430 0 0 0.25 0.25 {}
 T {During the bias wait a second diode of the same density joins each line with its own sink, so the line slews fast and keeps its voltage when boost ends.} 0 -400 0 0 0.25 0.25 {}
 T {In power-down every line, sink node, the dump and every output is pulled to a rail. Cw_enb is a wiring estimate.} 0 -370 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p0 lab=vdd}
@@ -34,7 +34,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 C {lab_pin.sym} -20 120 0 0 {name=l5 lab=nbias}
 C {lab_pin.sym} 20 120 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=l7 lab=vss}
-T {6.72 uA, 8 x IX0, nbias gives 1 uA per 4 um} -40 170 0 0 0.15 0.15 {}
+T {8 x IX0 by width ratio, 12% more from its model bin} -40 170 0 0 0.15 0.15 {}
 
 T {W/L 1 per 0.5 uA keeps the replica} 260 -100 0 0 0.15 0.15 {}
 T {cascodes 50 mV from triode at ss_cold, code 63} 260 -80 0 0 0.15 0.15 {}
@@ -51,7 +51,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 C {lab_pin.sym} 280 120 0 0 {name=l12 lab=nbias}
 C {lab_pin.sym} 320 120 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 320 150 0 1 {name=l14 lab=vss}
-T {4 uA for the cascode line} 260 170 0 0 0.15 0.15 {}
+T {4 uA for the cascode line by width ratio} 260 170 0 0 0.15 0.15 {}
 
 T {boost diode, 256 units, same density} 560 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPRB L=4 W=768 nf=1536 mult=1 model=pfet_01v8 spiceprefix=X
@@ -168,9 +168,9 @@ C {capa.sym} 160 570 0 0 {name=Cw_enb m=1 value=5f footprint=1206 device="wire e
 C {lab_pin.sym} 160 540 0 1 {name=l64 lab=enb}
 C {lab_pin.sym} 160 600 0 1 {name=l65 lab=vss}
 
-T {pulls the 50 pF line to vdd in 0.1 us,} 360 400 0 0 0.15 0.15 {}
+T {pulls the 200 pF line within 10 mV of vdd in 0.8 us at ss_cold,} 360 400 0 0 0.15 0.15 {}
 T {L = 0.5 keeps its leakage off the line} 360 420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPRO L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MPRO L=0.5 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 450 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 380 480 0 0 {name=l67 lab=en}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 420 480 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 420 510 0 1 {name=l69 lab=vdp}
 
 T {as MPRO} 620 420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 480 0 0 {name=MPCO L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 660 480 0 0 {name=MPCO L=0.5 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 680 450 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 640 480 0 0 {name=l71 lab=en}

@@ -5,7 +5,7 @@ V {}
 S {.param fingers=6}
 E {}
 T {lact_dac_out  one switched output of the current DAC} 0 -460 0 0 0.5 0.5 {}
-T {I(code) = (32 + code) units of IX0/64, with IX0 = 0.84 uA set by lact_dac_bias. A unit is fingers of 0.5/4, six on the main outputs and five on the replica.} 0 -400 0 0 0.25 0.25 {}
+T {I(code) = (32 + code) units of IX0/64, with IX0 = 0.93 uA at tt set by lact_dac_bias. A unit is fingers of 0.5/4, six on the main outputs and five on the replica.} 0 -400 0 0 0.25 0.25 {}
 T {Every group is a number of 0.5 um fingers of one device, so that all groups share the unit's pfet_01v8 model bin. The .param gives the default of fingers, and lact_dac.spice sets it on every instance.} 0 -370 0 0 0.25 0.25 {}
 T {d[i] is high for a bit that is on and for every bit once the code is held, so the units of a bit that is off stop instead of feeding the dump.} 0 -340 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -260 0 0 {name=p0 lab=vdd}

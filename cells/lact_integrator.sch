@@ -129,7 +129,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l57 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 620 430 0 0 {name=l58 sig_type=std_logic lab=deg_msbp}
 C {lab_pin.sym} 580 400 0 0 {name=l59 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 400 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {IA + IB sink, 32.5/16 of the IB diode} 540 445 0 0 0.15 0.15 {}
+T {IA + IB sink, 32.5/16 of the IB diode: IB = 1.03 IA trims the slope's rise with current} 540 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MDSP L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 370 0 0 {name=l61 sig_type=std_logic lab=cp}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 920 1170 0 0 {name=l139 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 920 1230 0 0 {name=l140 sig_type=std_logic lab=deg_msbn}
 C {lab_pin.sym} 880 1200 0 0 {name=l141 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 1200 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {IA + IB sink, 32.5/16 of the IB diode} 840 1245 0 0 0.15 0.15 {}
+T {IA + IB sink, 32.5/16 of the IB diode: IB = 1.03 IA trims the slope's rise with current} 840 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MDSN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 1170 0 0 {name=l143 sig_type=std_logic lab=cn}
@@ -367,10 +367,10 @@ C {sky130_fd_pr/res_high_po.sym} 1800 2800 0 0 {name=RDSBP W=0.35 L=95 model=res
 C {lab_pin.sym} 1800 2770 0 0 {name=l245 sig_type=std_logic lab=deg_msbp}
 C {lab_pin.sym} 1800 2830 0 0 {name=l246 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 2800 0 0 {name=l247 sig_type=std_logic lab=vss}
-T {half, for twice the current} 1740 2845 0 0 0.15 0.15 {}
+T {about half, 95 of 193, for 2.03 times the current} 1740 2845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 2800 0 0 {name=RDSBN W=0.35 L=95 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 2770 0 0 {name=l248 sig_type=std_logic lab=deg_msbn}
 C {lab_pin.sym} 2100 2830 0 0 {name=l249 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 2800 0 0 {name=l250 sig_type=std_logic lab=vss}
-T {half, for twice the current} 2040 2845 0 0 0.15 0.15 {}
+T {about half, 95 of 193, for 2.03 times the current} 2040 2845 0 0 0.15 0.15 {}
 T {Bias sinks are degenerated because their current noise reaches the integrator input directly. Ratios follow the resistor lengths.} 0 2700 0 0 0.25 0.25 {}

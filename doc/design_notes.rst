@@ -219,6 +219,16 @@ to 7.29 MHz at tt (block deck, not rerun at the other corners). The sleep
 figure was 19.0 nA at tt after this fix and is 19.9 nA on the present
 revision (wake bench, schematic with drawn caps and reference).
 
+3.6 DAC lines pulled up slowly in power-down
+--------------------------------------------
+The DAC's fixed line vdp carries about 200 pF of gate (the line diode, the
+twelve outputs and the boost diode), where the pull-up MPRO (W/L 2/0.5) had
+been sized for 50 pF. A block deck of lact_dac at code 32 with en falling
+(run outside the project, not kept) gave vdp within 10 mV of vdd 1.48 us
+after en at tt and 2.33 us at ss_cold, against the 1 us that the plan's
+calibration sequence gives for every gate line. MPRO and MPCO are now W/L
+6/0.5, and the same deck gives 0.50 us at tt and 0.79 us at ss_cold.
+
 4. Comparator
 =============
 
@@ -675,6 +685,42 @@ within 3% up to 600 kHz (three times fc), and the model carries the lower
 orders with zero coefficients. With the comparator read of 10.4 it agrees
 within 1.03 to 1.37% at the five corners (`signoff sim signoff/lact.toml
 model`, extracted integrators, capacitors and reference).
+
+10.6 Model calibrated one code below the transistors
+----------------------------------------------------
+With the comparator read of 10.4 the model took codes 18, 14 and 6 at tt,
+ss_cold and ff_cold, where the cal bench takes 19, 15 and 7, while the
+replica's charge over each ramp and vref at each fire matched the model's
+within 0.06% and 0.15% (cal bench waveforms). The model's trip fell at
+codes 18.97, 14.89 and 6.82, so the transistors' ramp ended about 0.4% lower
+than the model's. The ramp node's capacitance had been taken at vref/2 only,
+and it falls from 8.17 pF near 0 V to 7.80 pF near vref at tt, because the
+junctions and the preamplifier's gate load it more low on the ramp. The
+bench now takes the mean over five levels from 0 to vref, which is the
+charge over the voltage of a ramp that ends at vref (7.96 against
+7.94 pF at tt), and the model's code equals the cal bench's at the five
+corners (`signoff sim signoff/lact.toml model`).
+
+10.7 Output stage carried with a typed share
+--------------------------------------------
+The model split each side's output copy half and half between its pin and
+the sink mirror, which fixes the transimpedance's zero at half the mirror's
+time constant, and the bench kept only the fitted zero and the sum of the
+two time constants. The fitted product came out 10 to 13% above that form's.
+The bench now takes the mirror's and the output node's time constants from
+the two fitted poles and the mirror's share from the zero (0.578 to 0.580
+over the corners), and the model carries that share. The model's error
+against the transistors fell from 1.03 to 1.37% to 0.61 to 1.02%.
+
+10.8 Mismatch samples of the model are not one die
+--------------------------------------------------
+Every deck of a sample runs with the same seed, but the draws follow the
+order of the instances, so the DAC, capacitor, comparator and stage decks
+of one sample, and the cal bench's run of the same sample number, each draw
+another die (vref 0.3185 V in the cal bench against 0.3148 V in the model
+bench at sample 7). The model's 30 samples therefore give the spread of the
+calibrated cutoff over independent draws of each block, not a comparison
+with the transistor samples of the same number.
 
 11. Cutoff spread after calibration
 ===================================

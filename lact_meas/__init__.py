@@ -8,7 +8,7 @@ from .response import (cutoff_hz, dc_gain_db, gain_db_at, phase_margin_deg,
 from .waveform import thd_dbc, settling_time
 from .compare import worst, worst_entry, fc_err_pct
 from .ramp import ramp_codes, ramp_error_pct, ramp_intervals
-from .fit import (rational_fit, simplest_fit, rational_response, conductance_capacitance, bit_weights,
+from .fit import (rational_fit, simplest_fit, output_stage, rational_response, conductance_capacitance, bit_weights,
                   dac_current)
 
 __all__ = [
@@ -19,5 +19,5 @@ __all__ = [
     "thd_dbc", "settling_time",
     "worst", "worst_entry", "fc_err_pct",
     "ramp_codes", "ramp_error_pct", "ramp_intervals",
-    "rational_fit", "simplest_fit", "rational_response", "conductance_capacitance", "bit_weights", "dac_current",
+    "rational_fit", "simplest_fit", "output_stage", "rational_response", "conductance_capacitance", "bit_weights", "dac_current",
 ]

@@ -102,6 +102,32 @@ def simplest_fit(freq, response, forms, f_max, tolerance=0.02):
 
 
 # ----------------------------------------------------------------------------
+# Output stage
+# ----------------------------------------------------------------------------
+
+def output_stage(numerator, denominator):
+    """(T, R C, k) of the transimpedance R (1 + s (1 - k) T) / ((1 + s T)(1 + s R C)),
+    where a share k of the output current passes a mirror with pole T, from
+    a fitted one-zero, two-pole form. T is the faster of the two poles."""
+    try:
+        b1 = float(numerator[1])
+        a1, a2 = float(denominator[1]), float(denominator[2])
+    except (TypeError, ValueError, IndexError):
+        raise MeasurementError("the output stage needs one zero over two poles") from None
+    if not all(math.isfinite(value) for value in (b1, a1, a2)) or a1 <= 0 or a2 <= 0:
+        raise MeasurementError(f"output stage: a1 {a1!r} s and a2 {a2!r} s2 must be positive")
+    discriminant = a1 * a1 - 4 * a2
+    if discriminant < 0:
+        raise MeasurementError("output stage: the two poles are complex, not a mirror and an RC")
+    mirror = (a1 - math.sqrt(discriminant)) / 2
+    rc = (a1 + math.sqrt(discriminant)) / 2
+    share = 1 - b1 / mirror
+    if not 0 <= share <= 1:
+        raise MeasurementError(f"output stage: the mirror's share {share:.3g} lies outside 0 to 1")
+    return mirror, rc, share
+
+
+# ----------------------------------------------------------------------------
 # Admittance of a node
 # ----------------------------------------------------------------------------
 

@@ -122,6 +122,7 @@ parameter real mi2_a2  = 1e-16   from [0:inf);
 parameter real rout    = 100e3   from (0:inf);
 parameter real cout    = 0.1e-12 from [0:inf);
 parameter real tsink   = 1e-8    from (0:inf);
+parameter real ksink   = 0.5     from [0:1];
 
 // calibration: replica capacitance, reference slope, comparator offset
 parameter real crep    = 7.5e-12 from (0:inf);
@@ -235,16 +236,16 @@ analog begin
     // ------------------------------------------------------------------------
     // Output stage
     // ------------------------------------------------------------------------
-    // Half of each side's copy reaches its pin directly, the other half
-    // through the sink mirror into the opposite pin.
-    I(sinkp) <+ `KCL * (tsink / `TU * `TU * ddt(V(sinkp)) + V(sinkp) - 0.5 * out2p);
-    I(sinkn) <+ `KCL * (tsink / `TU * `TU * ddt(V(sinkn)) + V(sinkn) - 0.5 * out2n);
+    // A share ksink of each side's copy passes the sink mirror into the
+    // opposite pin, the rest reaches its pin directly.
+    I(sinkp) <+ `KCL * (tsink / `TU * `TU * ddt(V(sinkp)) + V(sinkp) - ksink * out2p);
+    I(sinkn) <+ `KCL * (tsink / `TU * `TU * ddt(V(sinkn)) + V(sinkn) - ksink * out2n);
     mirror_p = V(sinkp);
     mirror_n = V(sinkn);
     I(outp, vcm) <+ V(outp, vcm) / rout;
     I(outn, vcm) <+ V(outn, vcm) / rout;
-    I(outp, vss) <+ cout * ddt(V(outp, vss)) - `UA * (0.5 * out2n - mirror_p);
-    I(outn, vss) <+ cout * ddt(V(outn, vss)) - `UA * (0.5 * out2p - mirror_n);
+    I(outp, vss) <+ cout * ddt(V(outp, vss)) - `UA * ((1 - ksink) * out2n - mirror_p);
+    I(outn, vss) <+ cout * ddt(V(outn, vss)) - `UA * ((1 - ksink) * out2p - mirror_n);
 
     // ------------------------------------------------------------------------
     // Replica ramp, reference and comparator

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from lact_meas import (MeasurementError, bit_weights, conductance_capacitance, dac_current,
-                       rational_fit, rational_response, read_complex, simplest_fit)
+                       output_stage, rational_fit, rational_response, read_complex, simplest_fit)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -203,3 +203,30 @@ def test_simplest_fit_fails_when_no_form_holds():
         simplest_fit(freq, three_poles, [(0, 1)], 1e6, 1e-3)
     with pytest.raises(MeasurementError):
         simplest_fit(freq, three_poles, [], 1e6, 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Output stage
+# ----------------------------------------------------------------------------
+
+def test_output_stage_known_answer():
+    mirror, rc, share = 80e-9, 200e-9, 0.58
+    numerator = (1.0, (1 - share) * mirror)
+    denominator = (1.0, mirror + rc, mirror * rc)
+    found = output_stage(numerator, denominator)
+    assert found[0] == pytest.approx(mirror, rel=1e-9)
+    assert found[1] == pytest.approx(rc, rel=1e-9)
+    assert found[2] == pytest.approx(share, rel=1e-9)
+    # the faster pole is the mirror's, whichever order the time constants come in
+    assert output_stage(numerator, (1.0, rc + mirror, rc * mirror))[0] == pytest.approx(mirror)
+
+
+def test_output_stage_refuses_what_is_no_mirror_and_rc():
+    with pytest.raises(MeasurementError, match="complex"):
+        output_stage((1.0, 1e-8), (1.0, 1e-7, 1e-14))
+    with pytest.raises(MeasurementError, match="share"):
+        output_stage((1.0, -5e-8), (1.0, 2.8e-7, 1.6e-14))
+    with pytest.raises(MeasurementError):
+        output_stage((1.0,), (1.0, 2.8e-7, 1.6e-14))
+    with pytest.raises(MeasurementError):
+        output_stage((1.0, 1e-8), (1.0, float("nan"), 1.6e-14))

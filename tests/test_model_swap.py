@@ -31,6 +31,15 @@ def test_fraction_lands_on_the_trip():
     assert (BASE + code * LSB) * model_swap.RAMP_TIME / values["crep"] == pytest.approx(trip)
 
 
+def test_offset_moves_the_trip_up():
+    values = card()
+    values["vos"] = 5e-3
+    code = model_swap.continuous_code(values)
+    trip = 4 * math.log(8) * values["nvtref"] + 5e-3
+    assert (BASE + code * LSB) * model_swap.RAMP_TIME / values["crep"] == pytest.approx(trip)
+    assert code > model_swap.continuous_code(card())
+
+
 def test_fraction_outside_the_dac_fails():
     values = card()
     values["crep"] *= 10
