@@ -159,7 +159,7 @@ run and from `make model-thd`.
      - met
    * - power-down supply current, nA
      - 50 max
-     - 23.2
+     - 22.5
      - --
      - --
      - --
@@ -191,11 +191,11 @@ run and from `make model-thd`.
      - met
    * - model cutoff against transistors at the model's code, % (model)
      - 3 max
-     - 1.13
-     - 1.04
-     - 1.03
-     - 1.12
-     - 1.37
+     - 0.75
+     - 0.61
+     - 0.66
+     - 0.78
+     - 1.02
      - met
    * - controller bench failures, unknowns after reset
      - 0
@@ -240,7 +240,7 @@ below, from the same run.
      - Figure
    * - replica current and vref during the ramps against their settled values
      - 0.5% max
-     - 0.03% (ss_cold) to 0.26% (ff_hot)
+     - 0.03% (ss_cold) to 0.25% (ff_hot)
    * - output settled when ready rises
      - 0 us late
      - 0 at every corner
@@ -261,7 +261,7 @@ below, from the same run.
      - -41.1 to -37.1 dBc, 5 samples missed
    * - model cutoff after its own calibration at tt (model)
      - 184 to 216 kHz
-     - 194.1 kHz
+     - 197.5 kHz
 
 5. Calibration
 ==============
@@ -286,36 +286,36 @@ given beside it, with the transistors' cutoff at the model's code.
      - 228.9
      - 19
      - 199.0
-     - 18
-     - 194.1
-     - 196.3
+     - 19
+     - 197.5
+     - 199.0
    * - ss_cold
      - 222.4
      - 15
      - 189.6
-     - 14
-     - 185.2
-     - 187.2
+     - 15
+     - 188.4
+     - 189.6
    * - ss_hot
      - 180.0
      - 33
      - 181.7
      - 33
-     - 179.8
+     - 180.5
      - 181.7
    * - ff_cold
      - 307.6
      - 7
      - 223.1
-     - 6
-     - 216.2
-     - 218.7
+     - 7
+     - 221.4
+     - 223.1
    * - ff_hot
      - 234.7
      - 21
      - 211.0
      - 21
-     - 208.1
+     - 208.8
      - 211.0
 
 Calibration narrows the spread from 180.0 to 307.6 kHz to 181.7 to 223.1
@@ -328,8 +328,14 @@ ff_cold), and the replica does not see it. Design notes section 11 gives
 the attribution by the model, group by group. Over the transistor
 mismatch run (8 samples at tt) the cutoff after calibration stays within
 196.7 to 201.3 kHz, and over the model's mismatch run (30 samples at tt,
-stretch row) within 191.5 to 199.6 kHz, with the mismatch of each sample
-carried by the DAC, capacitor, reference and comparator decks.
+stretch row) within 192.2 to 201.3 kHz, with the mismatch of each sample
+carried by the DAC, capacitor, reference and comparator decks. Each of
+those decks draws its own die, so a model sample is not the transistor
+sample of the same number (design notes 10.8). The model lands on the
+transistors' code at every corner, and its cutoff lies 0.6 to 1.0% below
+theirs at that code. Its block responses are fitted up to 1 MHz (600 kHz
+for the integrators' output mirrors), so it gives no figure for the
+attenuation above those frequencies.
 
 .. image:: lact_calibration.png
 
@@ -364,7 +370,7 @@ bench, same run). The output is then inside its 1% band at every corner
 7. THD against frequency
 ========================
 
-The table gives THD from the model at tt (`make model-thd`, code 18, 74.4 mV peak of
+The table gives THD from the model at tt (`make model-thd`, code 19, 75.9 mV peak of
 differential drive, which is half of the calibrated IX in each input
 resistor). These are model figures, and no row of the specification is
 judged on them.
@@ -372,7 +378,7 @@ judged on them.
 ===============  ======  ======  ======  ======  ======  ======
 Frequency, kHz   10      20      50      100     150     200
 ===============  ======  ======  ======  ======  ======  ======
-THD, dBc         -105.9  -100.1  -93.3   -90.6   -91.2   -93.1
+THD, dBc         -106.0  -100.2  -93.4   -90.6   -91.1   -92.9
 ===============  ======  ======  ======  ======  ======  ======
 
 The model's THD lies about 50 dB below the transistors' -40.1 dBc at 50 kHz.
@@ -419,7 +425,7 @@ with half full scale at the input.
 =======  =======  =======  =======  =======
 tt       ss_cold  ss_hot   ff_cold  ff_hot
 =======  =======  =======  =======  =======
-23.2 nA  12.8 nA  30.3 nA  18.8 nA  764 nA
+22.5 nA  14.1 nA  30.2 nA  20.3 nA  763 nA
 =======  =======  =======  =======  =======
 
 The specification holds power-down at typical, 27 C. At ff_hot the
@@ -501,4 +507,13 @@ of these is now met.
    * - THD at 50 kHz, stretch (-50 dBc)
      - -38.77 dBc at ff_cold
      - As the THD row. A stretch row gates nothing.
+   * - enabled supply current, design limit of 45 uA (project item)
+     - 46.8 uA at tt with half full scale at the input
+     - The DAC lines run at eight times IX0 to hold the ramp error
+       (section 7.5). The specification's 90 uW row is met at 84.2 uW.
+   * - THD against frequency from the model (project item)
+     - -106 to -91 dBc from 10 to 200 kHz, about 50 dB below the
+       transistors
+     - The model's split and loops are ideal exponentials with no moderate
+       inversion and no loop mismatch (section 7 of this datasheet).
 

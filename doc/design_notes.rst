@@ -729,7 +729,9 @@ The calibration sets IX so that the replica's ramp reaches 4 ln8 nVT in
 four clock periods, which holds IX/(C nVT) at ln8 Crep/(k C T). The filter's
 cutoff also depends on terms that the replica does not see, and these carry
 the spread over the corners. This section separates them with the model,
-traces the largest to devices, and records why no fix was made. Every model
+traces the largest to devices, and records why no fix was made. Its model
+figures come from the model before notes 10.6 and 10.7, which moved the
+model's calibrated cutoff by under 2%, and the shares were not rerun since. Every model
 figure uses parameters from block decks at the corner, and every transistor
 figure uses the schematic blocks with lact_caps, lact_reference and
 lact_integrator simulated from their extraction.

@@ -53,8 +53,8 @@ below gives the worst corner of the main rows.
 | THD at 50 kHz, half-bias peak | at most -40 dBc | -40.1 | -38.8 (ff_cold) | open |
 | input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 191.1 | tt only | met |
 | enabled power | at most 90 uW | 84.2 | tt only | met |
-| power-down supply current | at most 50 nA | 23.2 | tt only | met |
-| model against transistors | at most 3% | 1.13% | 1.37% (ff_hot) | met |
+| power-down supply current | at most 50 nA | 22.5 | tt only | met |
+| model against transistors | at most 3% | 0.75% | 1.02% (ff_hot) | met |
 
 Rows that are not met stand in signoff/pending with their figures and
 reasons, and `.ci/run` prints that list at the end.
