@@ -7,17 +7,23 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all build deps netlists cal test signoff clean
 
+# Every Python step runs in the project's own environment, because a
+# distribution's interpreter refuses packages installed into the system.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 # Main job: wake, calibrate and filter at typical
 all: cal
 
 build: deps netlists rtl layout model
 
 # Python packages that the benches, tests and plots import
-deps: build/.deps
+deps: $(VENV)/.deps
 
-build/.deps: requirements.txt
+$(VENV)/.deps: requirements.txt
 	@mkdir -p build
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
 netlists: $(NETLISTS)

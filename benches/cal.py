@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------
 from simulate import (ROOT, SOURCE, BenchError, bench_entry, bits, device, includes, measured,
                       print_figures, run, setting)
-from lact_meas import (cutoff_hz, dc_gain_db, integrated_noise_rms, ramp_codes,
-                       ramp_error_pct, ramp_intervals, read_complex, read_real, thd_dbc)
+from lact_meas import (cutoff_hz, dc_gain_db, harmonic_dbc, integrated_noise_rms, noise_by_block,
+                       noise_totals, ramp_codes, ramp_error_pct, ramp_intervals, read_complex, read_real,
+                       thd_dbc)
 
 WAKE_AT = 2e-6
 CALIBRATION_END = 56e-6
@@ -257,7 +258,20 @@ wrdata {name}.txt h
     return freq, h, margins, idle
 
 
+# Noise by block, by device path; the input resistors go before their RGC
+NOISE_BLOCKS = {
+    "input_res": ["xcore.xrgcp.xr1.", "xcore.xrgcn.xr1."],
+    "rgc":       ["xcore.xrgcp.", "xcore.xrgcn."],
+    "split":     ["xcore.xsplit."],
+    "int1":      ["xcore.xint1."],
+    "int2":      ["xcore.xint2."],
+    "dac":       ["xcore.xdac."],
+    "output":    ["xcore.xout."],
+}
+
+
 def noise(work, vdd, code):
+    """Input-referred noise from 1 Hz to 200 kHz, in V rms, and its share by block."""
     # KLU breaks .noise, so this run uses the sparse solver.
     deck = f"""* LACT core input-referred noise at code {code}
 {includes(work, core_only=True)}
@@ -269,12 +283,18 @@ set wr_singlescale
 noise v(outp,outn) vin dec 20 1 1meg
 setplot noise1
 wrdata noise.txt inoise_spectrum
+noise v(outp,outn) vin dec 20 1 200k 1
+setplot noise4
+print all
 .endc
 .end
 """
-    run(work, "noise", deck)
+    log = run(work, "noise", deck)
     freq, (density,) = read_real(f"{work}/noise.txt", count=1, single_scale=True)
-    return integrated_noise_rms(freq, density, 1.0, 200e3)
+    total = integrated_noise_rms(freq, density, 1.0, 200e3)
+    summary_total, devices = noise_totals(log)
+    blocks = noise_by_block(summary_total, devices, NOISE_BLOCKS)
+    return total, {name: value * total / summary_total for name, value in blocks.items()}
 
 
 # IX as the first integrator's IX diode carries it, and the DC step for the
@@ -311,36 +331,52 @@ print ix side_siemens
     return ix / siemens
 
 
-def sine_response(work, name, title, include_lines, vdd, code, amplitude, frequency, step, stop, max_step):
-    """Differential output for a sine drive at the code, from a transient."""
+def sine_response(work, name, title, include_lines, vdd, code, amplitude, frequency, step, stop, max_step,
+                  probes=()):
+    """Differential output for a sine drive at the code, from a transient, and
+    the probed quantities beside it when probes are given."""
     deck = f"""* LACT {title} at {frequency / 1e3:g} kHz, code {code}
 {include_lines}
 {supplies(vdd)}{inputs(f"SIN(0 {amplitude:.6g} {frequency:g})")}{static_logic(vdd, code)}{CORE}
 .control
 set num_threads=1
 set wr_singlescale
-save outp outn
+save outp outn {" ".join(probes)}
 tran {step:.6g} {stop:.6g} 0 {max_step:.6g}
 let d = v(outp) - v(outn)
-wrdata {name}.txt d
+wrdata {name}.txt d {" ".join(probes)}
 .endc
 .end
 """
     run(work, name, deck)
-    time, (signal,) = read_real(f"{work}/{name}.txt", count=1, single_scale=True)
-    return time, signal
+    time, signals = read_real(f"{work}/{name}.txt", count=1 + len(probes), single_scale=True)
+    return (time, signals[0]) if not probes else (time, signals[0], signals[1:])
+
+
+# Output copies of each integrator, whose difference is that stage's output
+STAGE_COPIES = (("ocp", "cp", "vss"), ("ocn", "cn", "vss"))
 
 
 def distortion(work, vdd, code):
+    """THD, HD2 and HD3 of the output, and HD3 of each integrator's copies."""
     # Peak current in each input resistor is half the calibrated IX.
     amplitude = drive_amplitude(work, vdd, code)
     periods = 8
     stop = periods / THD_FREQUENCY
-    time, signal = sine_response(work, "thd", "core THD", includes(work, core_only=True), vdd, code,
-                                 amplitude, THD_FREQUENCY, 10e-9, stop, 20e-9)
+    probes = [integrator_probe(instance, nets, "nfet_01v8_lvt", "id")
+              for instance in INTEGRATORS for nets in STAGE_COPIES]
+    time, signal, copies = sine_response(work, "thd", "core THD", includes(work, core_only=True), vdd, code,
+                                         amplitude, THD_FREQUENCY, 10e-9, stop, 20e-9, probes)
     # The first four periods carry the start-up transient
     keep = time >= 3.5 / THD_FREQUENCY
-    return thd_dbc(time[keep], signal[keep], THD_FREQUENCY, periods=4)
+    time = time[keep]
+    figures = {"thd_dbc": thd_dbc(time, signal[keep], THD_FREQUENCY, periods=4),
+               "hd2_dbc": harmonic_dbc(time, signal[keep], THD_FREQUENCY, 2, periods=4),
+               "hd3_dbc": harmonic_dbc(time, signal[keep], THD_FREQUENCY, 3, periods=4)}
+    for index, instance in enumerate(INTEGRATORS):
+        stage = copies[2 * index][keep] - copies[2 * index + 1][keep]
+        figures[f"hd3_int{instance[-1]}_dbc"] = harmonic_dbc(time, stage, THD_FREQUENCY, 3, periods=4)
+    return figures
 
 
 def main():
@@ -353,15 +389,17 @@ def main():
     margins.update(replica_margins)
     freq_pre, h_pre, _, _ = response(work, vdd, PRECAL_CODE, "ac_precal")
 
+    vn, vn_blocks = noise(work, vdd, code)
     figures = {
         "code": code,
         "fc_khz": cutoff_hz(freq, h) / 1e3,
         "gain_db": dc_gain_db(freq, h),
         "fc_precal_khz": cutoff_hz(freq_pre, h_pre) / 1e3,
-        "vn_uv": noise(work, vdd, code) * 1e6,
-        "thd_dbc": distortion(work, vdd, code),
+        "vn_uv": vn * 1e6,
+        **distortion(work, vdd, code),
         "ramp_err_pct": ramp_err_pct,
     }
+    figures.update({f"vn_{name}_uv": value * 1e6 for name, value in vn_blocks.items()})
     figures.update({f"sat_{label}_mv": value for label, value in margins.items()})
     figures["sat_min_mv"] = min(margins.values())
     figures.update(idle)

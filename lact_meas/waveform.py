@@ -14,8 +14,9 @@ POINTS_PER_PERIOD = 256
 # Distortion
 # ----------------------------------------------------------------------------
 
-def thd_dbc(time, signal, f0, harmonics=tuple(range(2, 10)), periods=None, min_periods=3):
-    """THD of a steady tone at f0 over whole periods at the end of the record, in dBc."""
+def harmonic_amplitudes(time, signal, f0, harmonics=tuple(range(2, 10)), periods=None, min_periods=3):
+    """Fundamental and harmonic amplitudes of a steady tone at f0, over whole
+    periods at the end of the record."""
     time, signal = paired(time, signal, "time", "signal", 4)
     if np.iscomplexobj(signal):
         raise MeasurementError("signal must be real")
@@ -54,10 +55,24 @@ def thd_dbc(time, signal, f0, harmonics=tuple(range(2, 10)), periods=None, min_p
     fundamental = amplitude(1)
     if fundamental == 0:
         raise MeasurementError("no signal at the fundamental")
-    distortion = math.sqrt(sum(amplitude(order) ** 2 for order in orders))
+    return fundamental, {order: amplitude(order) for order in orders}
+
+
+def thd_dbc(time, signal, f0, harmonics=tuple(range(2, 10)), periods=None, min_periods=3):
+    """THD of a steady tone at f0 over whole periods at the end of the record, in dBc."""
+    fundamental, levels = harmonic_amplitudes(time, signal, f0, harmonics, periods, min_periods)
+    distortion = math.sqrt(sum(level ** 2 for level in levels.values()))
     if distortion == 0:
         raise MeasurementError("no harmonic content at all, the record is suspect")
     return float(20.0 * math.log10(distortion / fundamental))
+
+
+def harmonic_dbc(time, signal, f0, order, periods=None, min_periods=3):
+    """One harmonic of a steady tone at f0 against the fundamental, in dBc."""
+    fundamental, levels = harmonic_amplitudes(time, signal, f0, (order,), periods, min_periods)
+    if levels[order] == 0:
+        raise MeasurementError(f"harmonic {order} is exactly zero, the record is suspect")
+    return float(20.0 * math.log10(levels[order] / fundamental))
 
 
 # ----------------------------------------------------------------------------

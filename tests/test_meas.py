@@ -9,7 +9,7 @@ import pytest
 
 from lact_meas import (MeasurementError, cutoff_hz, dc_gain_db, fc_err_pct, gain_db_at,
                        integrated_noise_rms, phase_margin_deg, read_complex, read_real,
-                       read_wrdata, settling_time, thd_dbc, worst, worst_entry)
+                       read_wrdata, settling_time, thd_dbc, harmonic_dbc, worst, worst_entry)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -117,6 +117,30 @@ def test_thd_failures():
         thd_dbc(time, tone(time, f0, second=0.01), f0, periods=7)
     with pytest.raises(MeasurementError, match="no signal"):
         thd_dbc(time, np.zeros(time.size), f0)
+
+
+@pytest.mark.parametrize("second, third", [(0.01, 0.002), (0.002, 0.01)])
+def test_harmonics_apart_in_both_orders(second, third):
+    f0 = 50e3
+    time = uneven_times(8.6 / f0, 1 / f0 / 400, seed=7)
+    signal = tone(time, f0, second=second, third=third)
+    assert harmonic_dbc(time, signal, f0, 2, periods=5) == pytest.approx(20 * math.log10(second), abs=0.05)
+    assert harmonic_dbc(time, signal, f0, 3, periods=5) == pytest.approx(20 * math.log10(third), abs=0.05)
+
+
+def test_harmonic_failures():
+    f0 = 50e3
+    time = uneven_times(6.2 / f0, 1 / f0 / 400, seed=8)
+    with pytest.raises(MeasurementError, match="no signal"):
+        harmonic_dbc(time, np.zeros(time.size), f0, 2)
+    with pytest.raises(MeasurementError, match="start at 2"):
+        harmonic_dbc(time, tone(time, f0, second=0.01), f0, 1)
+    with pytest.raises(MeasurementError, match="points"):
+        harmonic_dbc([], [], f0, 2)
+    garbled = tone(time, f0, second=0.01)
+    garbled[5] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        harmonic_dbc(time, garbled, f0, 2)
 
 
 # ----------------------------------------------------------------------------
