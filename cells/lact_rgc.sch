@@ -71,64 +71,57 @@ C {lab_pin.sym} 320 230 0 0 {name=l29 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 280 200 0 0 {name=l30 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 320 200 0 0 {name=l31 sig_type=std_logic lab=vdd}
 T {input at vcm, bodies at vdd} 240 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M10 L=20 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M10 L=10 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 170 0 0 {name=l32 sig_type=std_logic lab=load}
 C {lab_pin.sym} 620 230 0 0 {name=l33 sig_type=std_logic lab=load_mid}
 C {lab_pin.sym} 580 200 0 0 {name=l34 sig_type=std_logic lab=load}
 C {lab_pin.sym} 620 200 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {load diode, stack of two} 540 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M11 L=20 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {load diode, stack of two, small gates for a mirror pole near 2 MHz} 540 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M11 L=10 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 170 0 0 {name=l36 sig_type=std_logic lab=load_mid}
 C {lab_pin.sym} 920 230 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=load}
 C {lab_pin.sym} 920 200 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {long and narrow for low load noise} 840 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M12 L=20 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W/L of 0.075 for low load noise} 840 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M12 L=10 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 170 0 0 {name=l40 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 1220 230 0 0 {name=l41 sig_type=std_logic lab=out_mid}
 C {lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1220 200 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {load copy} 1140 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M13 L=20 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M13 L=10 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 170 0 0 {name=l44 sig_type=std_logic lab=out_mid}
 C {lab_pin.sym} 1520 230 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1520 200 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {load copy} 1440 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M14 L=2 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M14 L=1 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 370 0 0 {name=l48 sig_type=std_logic lab=amp}
 C {lab_pin.sym} 20 430 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 20 400 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {second stage, wide for gm} -60 445 0 0 0.15 0.15 {}
+T {second stage, short for a light stage1 node} -60 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M15 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 370 0 0 {name=l52 sig_type=std_logic lab=second_mid}
+C {lab_pin.sym} 320 370 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 430 0 0 {name=l53 sig_type=std_logic lab=amp}
 C {lab_pin.sym} 280 400 0 0 {name=l54 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 400 0 0 {name=l55 sig_type=std_logic lab=vdd}
-T {second-stage load 0.5 uA} 240 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M16 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 370 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 430 0 0 {name=l57 sig_type=std_logic lab=second_mid}
-C {lab_pin.sym} 580 400 0 0 {name=l58 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 620 400 0 0 {name=l59 sig_type=std_logic lab=vdd}
-T {stack of two} 540 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=R2 W=1.41 L=433 model=res_high_po spiceprefix=X mult=1}
+T {second-stage load 1 uA, one pbias unit, for the amp pole} 240 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=R2 W=1.41 L=650 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 370 0 0 {name=l60 sig_type=std_logic lab=comp}
 C {lab_pin.sym} 900 430 0 0 {name=l61 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 880 400 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {nulling resistor, 100 kOhm} 840 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+T {nulling resistor, 150 kOhm, zero above the loop's unity} 840 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C1 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 0 {name=l63 sig_type=std_logic lab=comp}
 C {lab_pin.sym} 1200 430 0 0 {name=l64 sig_type=std_logic lab=amp}
-T {Miller capacitor, 2 pF} 1140 445 0 0 0.15 0.15 {}
+T {Miller capacitor, 0.5 pF, unity near 1 MHz} 1140 445 0 0 0.15 0.15 {}
 C {capa.sym} 1500 400 0 0 {name=Cwell_x m=1 value=200f footprint=1206 device="well estimate"}
 C {lab_pin.sym} 1500 370 0 0 {name=l65 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1500 430 0 0 {name=l66 sig_type=std_logic lab=vss}

@@ -29,42 +29,42 @@ C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {1:1 copy into sn} 240 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MD L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MD L=1.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l10 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {split diode, carries Ip} 540 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MDC L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {split diode, carries Ip, 2.25 times the area for matching} 540 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MDC L=1.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 30 0 0 {name=l14 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 880 0 0 0 {name=l15 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {Ip copy to integrator 1} 840 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MDK L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MDK L=1.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=cascode}
 T {cascode from vh: MDC drain near sn at idle, so the copy matches MD} 1140 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MF L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MF L=1.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1520 30 0 0 {name=l22 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=sn}
 T {split follower, carries In} 1440 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MH1 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MH1 L=1.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l26 sig_type=std_logic lab=h}
 C {lab_pin.sym} -20 200 0 0 {name=l27 sig_type=std_logic lab=h}
 C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {level at Iq, matches MD} -60 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MH2 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {level at Iq, matches MD, W/L 16 leaves the Iq sink its headroom} -60 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MH2 L=1.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 170 0 0 {name=l29 sig_type=std_logic lab=h}
 C {lab_pin.sym} 320 230 0 0 {name=l30 sig_type=std_logic lab=vh}
@@ -101,13 +101,13 @@ C {lab_pin.sym} 900 430 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {capa.sym} 1200 400 0 0 {name=Cw_outn m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1200 370 0 0 {name=l55 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1200 430 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {capa.sym} 0 600 0 0 {name=Cwell_cascode m=1 value=30f footprint=1206 device="well estimate"}
+C {capa.sym} 0 600 0 0 {name=Cwell_cascode m=1 value=45f footprint=1206 device="well estimate"}
 C {lab_pin.sym} 0 570 0 0 {name=l200 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 0 630 0 0 {name=l201 sig_type=std_logic lab=vss}
-C {capa.sym} 300 600 0 0 {name=Cwell_sn m=1 value=30f footprint=1206 device="well estimate"}
+C {capa.sym} 300 600 0 0 {name=Cwell_sn m=1 value=45f footprint=1206 device="well estimate"}
 C {lab_pin.sym} 300 570 0 0 {name=l202 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 300 630 0 0 {name=l203 sig_type=std_logic lab=vss}
-C {capa.sym} 600 600 0 0 {name=Cwell_h m=1 value=30f footprint=1206 device="well estimate"}
+C {capa.sym} 600 600 0 0 {name=Cwell_h m=1 value=45f footprint=1206 device="well estimate"}
 C {lab_pin.sym} 600 570 0 0 {name=l204 sig_type=std_logic lab=h}
 C {lab_pin.sym} 600 630 0 0 {name=l205 sig_type=std_logic lab=vss}
 T {n-well junctions, estimate until drawn} -60 660 0 0 0.15 0.15 {}
