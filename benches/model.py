@@ -25,7 +25,10 @@ OUTPUTS = [("ix1", "o1x"), ("ia1p", "o1fp"), ("ia1n", "o1fn"), ("iag1p", "o1gp")
            ("iag2n", "o2gn"), ("ib2", "o2b"), ("irep", "rep")]
 
 # Fitted forms (zeros, poles) and the band they must hold, up to five times fc
-INPUT_FORM = (2, 3)
+# A fast input stage leaves the input path nearly flat, where a 2/3 fit
+# can put a pole in the right half-plane, so the lowest order that holds
+# is taken and carried as 2/3.
+INPUT_FORMS = [(0, 1), (1, 2), (2, 3)]
 DRIVE_FORM = (2, 3)
 OUTPUT_FORM = (1, 2)
 FIT_BAND = 1e6
@@ -351,7 +354,20 @@ wrdata input.txt pads split
     response = split / pads
     if response[0].real <= 0 or iq <= 0 or ix <= 0:
         raise BenchError("input: the path does not conduct, or its sign is reversed")
-    conductance, numerator, denominator = fit(freq, response, INPUT_FORM, "input path")
+    try:
+        conductance, numerator, denominator = simplest_fit(freq, response, INPUT_FORMS, FIT_BAND,
+                                                           FIT_TOLERANCE)
+    except MeasurementError as problem:
+        raise BenchError(f"input path: {problem}") from None
+    numerator, denominator = list(numerator), list(denominator)
+
+    # The model's section needs every denominator term positive, so a
+    # lower-order fit takes far poles at 100 MHz to fill its order.
+    while denominator[-1] == 0:
+        order = denominator.index(0.0)
+        tau = 1 / (2 * math.pi * 100e6)
+        denominator = [value + (tau * denominator[index - 1] if index else 0.0)
+                       for index, value in enumerate(denominator[:order + 1])] + denominator[order + 1:]
     return {
         "rin": 1 / conductance,
         "kq": iq / ix,
