@@ -28,7 +28,7 @@ OUTPUTS = [("ix1", "o1x"), ("ia1p", "o1fp"), ("ia1n", "o1fn"), ("iag1p", "o1gp")
 # A fast input stage leaves the input path nearly flat, where a 2/3 fit
 # can put a pole in the right half-plane, so the lowest order that holds
 # is taken and carried as 2/3.
-INPUT_FORMS = [(0, 1), (1, 2), (2, 3)]
+INPUT_FORMS = [(0, 1), (0, 2), (1, 2), (2, 3)]
 DRIVE_FORM = (2, 3)
 OUTPUT_FORM = (1, 2)
 FIT_BAND = 1e6

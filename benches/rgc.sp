@@ -30,8 +30,8 @@ Rsrc   src    pad  1k
 * ----------------------------------------------------------------------------
 * Split mirror diode as the load of the common-gate drain
 * ----------------------------------------------------------------------------
-XMload out out vdd vdd sky130_fd_pr__pfet_01v8_lvt L=9 W=12 nf=1 ad=3.48 pd=24.58 as=3.48 ps=24.58
-+      nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
+XMload out out vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=24 nf=1 ad=6.96 pd=48.58 as=6.96 ps=48.58
++      nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ----------------------------------------------------------------------------
 * Loop break

@@ -15,14 +15,14 @@ C {iopin.sym} -300 -240 0 0 {name=p3 lab=sn}
 C {opin.sym} -300 -220 0 0 {name=p4 lab=outp}
 C {opin.sym} -300 -200 0 0 {name=p5 lab=outn}
 C {ipin.sym} -300 -180 0 0 {name=p6 lab=ix}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MRD L=9 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MRD L=6 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=rp}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {p-side mirror diode at Ik, lvt for headroom} -60 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MRC L=9 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {p-side mirror diode at Ik, lvt, W/L 4 so the copy keeps 50 mV at ff_hot} -60 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MRC L=6 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=sn}
