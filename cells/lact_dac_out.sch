@@ -2,11 +2,11 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
-S {.param fingers=6}
+S {.param fingers=6 fixed_units=32}
 E {}
 T {lact_dac_out  one switched output of the current DAC} 0 -460 0 0 0.5 0.5 {}
 T {I(code) = (32 + code) units of IX0/64, with IX0 = 0.93 uA at tt set by lact_dac_bias. A unit is fingers of 0.5/4, six on the main outputs and five on the replica.} 0 -400 0 0 0.25 0.25 {}
-T {Every group is a number of 0.5 um fingers of one device, so that all groups share the unit's pfet_01v8 model bin. The .param gives the default of fingers, and lact_dac.spice sets it on every instance.} 0 -370 0 0 0.25 0.25 {}
+T {Every group is a number of 0.5 um fingers of one device, so that all groups share the unit's pfet_01v8 model bin. The .param gives the defaults of fingers and of the fixed group's units, and lact_dac.spice sets them on every instance.} 0 -370 0 0 0.25 0.25 {}
 T {d[i] is high for a bit that is on and for every bit once the code is held, so the units of a bit that is off stop instead of feeding the dump.} 0 -340 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -260 0 0 {name=p0 lab=vdd}
 C {ipin.sym} -400 -240 0 0 {name=p1 lab=vdp}
@@ -16,8 +16,8 @@ C {ipin.sym} -400 -180 0 0 {name=p4 lab=b[5:0]b}
 C {iopin.sym} -400 -160 0 0 {name=p5 lab=dump}
 C {opin.sym} -400 -140 0 0 {name=p6 lab=out}
 
-T {fixed half, 32 units} -40 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MF L=4 W="'16*fingers'" nf="'32*fingers'" mult=1 model=pfet_01v8 spiceprefix=X
+T {fixed group, 32 units (31 on the replica)} -40 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MF L=4 W="'fixed_units*fingers/2'" nf="'fixed_units*fingers'" mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vdp}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
 N 20 30 20 60 {lab=fixed}
 C {lab_pin.sym} 20 60 0 1 {name=l4 lab=fixed}
 N 20 60 20 90 {lab=fixed}
-C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MFK L=1 W="'16*fingers'" nf="'32*fingers'" mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MFK L=1 W="'fixed_units*fingers/2'" nf="'fixed_units*fingers'" mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -20 120 0 0 {name=l5 lab=vdc}
 C {lab_pin.sym} 20 120 0 1 {name=l6 lab=vdd}

@@ -138,10 +138,10 @@ def mos(cell):
     return found
 
 
-def number(text, fingers):
+def number(text, fingers, fixed_units=32):
     expression = text.strip("'")
-    assert re.fullmatch(r"[0-9.*/+\- ()a-z]+", expression), expression
-    return float(eval(expression, {"__builtins__": {}}, {"fingers": fingers}))
+    assert re.fullmatch(r"[0-9.*/+\- ()a-z_]+", expression), expression
+    return float(eval(expression, {"__builtins__": {}}, {"fingers": fingers, "fixed_units": fixed_units}))
 
 
 def check_dac_output(fingers):
@@ -207,11 +207,13 @@ def check_dac_level(text):
         elif cell == "lact_dac_out":
             nodes = words[1:words.index(cell)]
             assert len(nodes) == 17, f"{words[0]} has {len(nodes)} nodes"
-            fingers = dict(re.findall(r"(\w+)=(\S+)", line)).get("fingers")
+            values = dict(re.findall(r"(\w+)=(\S+)", line))
             assert nodes[-1] not in outputs, f"{nodes[-1]} is driven twice"
-            outputs[nodes[-1]] = fingers
+            outputs[nodes[-1]] = (values.get("fingers"), values.get("fixed_units", "32"))
     assert biases == 1, f"{biases} bias leaves"
-    assert outputs == {**{name: "6" for name in MAIN_OUTPUTS}, "rep": "5"}, outputs
+    # The replica's fixed group is short by a unit, and the half unit in the
+    # bias leaf brings it to 31.5, so the search rounds to the nearest code.
+    assert outputs == {**{name: ("6", "32") for name in MAIN_OUTPUTS}, "rep": ("5", "31")}, outputs
 
 
 def test_dac_level_has_thirteen_outputs():
@@ -221,6 +223,14 @@ def test_dac_level_has_thirteen_outputs():
 def test_dac_level_rule_catches_a_missing_output():
     text = DAC_LEVEL.read_text()
     bad = re.sub(r"^xo2b .*\n", "", text, flags=re.MULTILINE)
+    assert bad != text
+    with pytest.raises(AssertionError):
+        check_dac_level(bad)
+
+
+def test_dac_level_rule_catches_a_full_replica_fixed_group():
+    text = DAC_LEVEL.read_text()
+    bad = re.sub(r"(^xrep .*) fixed_units=31", r"\g<1>", text, flags=re.MULTILINE)
     assert bad != text
     with pytest.raises(AssertionError):
         check_dac_level(bad)
