@@ -4,7 +4,8 @@ LACT wake, sleep after calibration and second wake, half full scale at the input
 * ----------------------------------------------------------------------------
 * en rises at 10 us, falls at 74 us after the first calibration and rises
 * again at 106 us with the input still applied. The post script takes every
-* figure from the saved waveforms.
+* figure from the saved waveforms. The controller's pd (xdut.pdi) rises with
+* the final code and marks the end of the search for the power figures.
 
 .include spice/lact_dac.spice
 .include spice/lact_core.spice
@@ -48,11 +49,11 @@ xdut  vdd vss inp inn outp outn vcm iref clk en ready code5 code4 code3 code2 co
 * ----------------------------------------------------------------------------
 .control
 set wr_singlescale
-save vdd#branch outp outn ready en code5 code4 code3 code2 code1 code0
+save vdd#branch outp outn ready en xdut.pdi code5 code4 code3 code2 code1 code0
 tran 10n 162u
 let diff = v(outp) - v(outn)
 let supply = -i(vdd)
-wrdata wake_out.txt diff ready supply en
+wrdata wake_out.txt diff ready supply en xdut.pdi
 wrdata wake_code.txt code5 code4 code3 code2 code1 code0
 .endc
 .end

@@ -67,6 +67,30 @@ def code_at(time, levels, vdd, moment):
     return code
 
 
+def final_code_time(time, pd, vdd, wake):
+    """Rise of the controller's pd that marks the final code: pd is high at
+    wake, falls when the bias wait starts and rises with the last decision."""
+    high = np.asarray(pd) > vdd / 2
+    steps = np.diff(high.astype(int))
+    falls = np.nonzero((steps == -1) & (time[1:] >= wake))[0]
+    if falls.size == 0:
+        raise MeasurementError("pd never fell after the wake")
+    rises = np.nonzero((steps == 1) & (np.arange(steps.size) > falls[0]))[0]
+    if rises.size == 0:
+        raise MeasurementError("pd never rose after the bias wait")
+    return float(time[rises[0] + 1])
+
+
+def enabled_power(time, supply, vdd, wake, final_code, ready):
+    """Mean supply power over the search and after ready, and the larger."""
+    if not wake < final_code <= ready:
+        raise MeasurementError(f"the final code at {final_code:g} s must lie between the wake at {wake:g} s "
+                               f"and ready at {ready:g} s")
+    search = mean_over(time, supply, (wake, final_code)) * vdd
+    after = mean_over(time, supply, (ready + ENABLED_WINDOW[0], ready + ENABLED_WINDOW[1])) * vdd
+    return search, after, worst([search, after])
+
+
 def power_down_na(time, supply, wake, sleep, second_wake):
     """Cold and after-sleep supply currents in nA, and the larger of the two."""
     if sleep + SLEEP_WINDOW[1] > second_wake:
@@ -86,7 +110,7 @@ def main():
     if not np.isfinite(vdd):
         raise MeasurementError("SIGNOFF_VDD is not set")
 
-    time, (diff, ready, supply, en) = read_real(work / "wake_out.txt", count=4, single_scale=True)
+    time, (diff, ready, supply, en, pd) = read_real(work / "wake_out.txt", count=5, single_scale=True)
     wake, sleep, second_wake = enable_edges(time, en, vdd)
 
     cold, after, larger = power_down_na(time, supply, wake, sleep, second_wake)
@@ -99,8 +123,13 @@ def main():
         raise MeasurementError("ready did not rise before en fell")
     if t_ready + ENABLED_WINDOW[1] > sleep:
         raise MeasurementError("the enabled window runs past the fall of en")
-    enabled = mean_over(time, supply, (t_ready + ENABLED_WINDOW[0], t_ready + ENABLED_WINDOW[1]))
-    print(f"on_uw = {enabled * vdd * 1e6:.6g}")
+    # The DAC lines run at full current until the final code, so the search
+    # can draw more than the settled filter.
+    search, after, larger = enabled_power(time, supply, vdd, wake, final_code_time(time, pd, vdd, wake), t_ready)
+    print(f"search_uw = {search * 1e6:.6g}")
+    print(f"after_ready_uw = {after * 1e6:.6g}")
+    print(f"after_ready_ua = {after / vdd * 1e6:.6g}")
+    print(f"on_uw = {larger * 1e6:.6g}")
 
     first = time < sleep
     settled = settling_time(time[first], diff[first], wake, band=0.01, average=FINAL_WINDOW)
