@@ -232,7 +232,7 @@ def stage_deck(work, vdd, code, first_input, control):
 xbias  vdd vss iref en vcm nbias pbias  lact_bias
 xbuf   vdd vss c0 c1 c2 c3 c4 c5 rsti runi firei boosti pdi
 +      d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b rst run runb fire boost pd  lact_buffer
-xdac   vdd vss en nbias boost d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
+xdac   vdd vss en nbias boost pd d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 +      {dac_outputs}  lact_dac
 {ammeters}
 
@@ -313,7 +313,7 @@ def input_path(work, vdd, code):
 xbias  vdd vss iref en vcm nbias pbias  lact_bias
 xbuf   vdd vss c0 c1 c2 c3 c4 c5 rsti runi firei boosti pdi
 +      d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b rst run runb fire boost pd  lact_buffer
-xdac   vdd vss en nbias boost d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
+xdac   vdd vss en nbias boost pd d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 +      o1fp o1gp o1fn o1gn qo1x o1b o2fp o2gp o2fn o2gn o2x o2b rep  lact_dac
 vqo1x  qo1x o1x 0
 xrgcp  vdd vss inp vcm rgcp ampp ampp nbias pbias  lact_rgc

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 200 {}
-L 4 80 200 -80 200 {}
-L 4 -80 200 -80 -20 {}
+L 4 80 -20 80 220 {}
+L 4 80 220 -80 220 {}
+L 4 -80 220 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -5 0 0 0.15 0.15 {}
@@ -41,5 +41,8 @@ T {out[11:0]} -75 155 0 0 0.15 0.15 {}
 B 5 -102.5 177.5 -97.5 182.5 {name=rep dir=inout}
 L 4 -100 180 -80 180 {}
 T {rep} -75 175 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=pd dir=in}
+L 4 -100 200 -80 200 {}
+T {pd} -75 195 0 0 0.15 0.15 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 85 -35 0 0 0.2 0.2 {}

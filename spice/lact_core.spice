@@ -19,8 +19,9 @@ xbuf   vdd vss c0 c1 c2 c3 c4 c5 rsti runi firei boosti pdi
 * Current DAC
 * ----------------------------------------------------------------------------
 * pd is high from the final code on, so d0..d5 open both switches of every
-* unit that is off and nothing is dumped once the code is held.
-xdac   vdd vss en nbias boost d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
+* unit that is off and nothing is dumped once the code is held, and the DAC
+* lines drop to their settled current.
+xdac   vdd vss en nbias boost pd d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 +      o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep
 +      lact_dac
 

@@ -2,14 +2,15 @@
 * lact_dac.spice   current DAC, bias leaf and thirteen switched outputs
 * ----------------------------------------------------------------------------
 
-.subckt lact_dac vdd vss en nbias boost d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
+.subckt lact_dac vdd vss en nbias boost pd d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 + o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep
 
 * ----------------------------------------------------------------------------
 * Lines, boost and power-down
 * ----------------------------------------------------------------------------
+* The lines run at full current while pd is low and drop once the code is held.
 xbias  vdd vss en nbias boost vdp vdc dump
-+      o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep
++      o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep pd
 +      lact_dac_bias
 
 * ----------------------------------------------------------------------------

@@ -119,7 +119,7 @@ def test_mirror_rule_catches_an_lvt_mirror(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 DAC_LEVEL = ROOT / "spice" / "lact_dac.spice"
 MAIN_OUTPUTS = ["o1fp", "o1gp", "o1fn", "o1gn", "o1x", "o1b", "o2fp", "o2gp", "o2fn", "o2gn", "o2x", "o2b"]
-DAC_PORTS = (["vdd", "vss", "en", "nbias", "boost"] + [f"d{bit}" for bit in range(6)]
+DAC_PORTS = (["vdd", "vss", "en", "nbias", "boost", "pd"] + [f"d{bit}" for bit in range(6)]
              + [f"b{bit}b" for bit in range(6)] + MAIN_OUTPUTS + ["rep"])
 FINGER_W = 0.5
 SOURCE_L = 4.0
@@ -175,11 +175,59 @@ def test_dac_output_groups_are_unit_fingers():
 
 
 def test_dac_line_diodes_are_unit_fingers():
-    on_line = [device for device in mos("lact_dac_bias") if device[2] == "vdp"]
-    assert len(on_line) == 4, [name for name, *_ in on_line]
+    on_line = [device for device in mos("lact_dac_bias") if device[2] in ("vdp", "vdp_search")]
+    assert len(on_line) == 5, [name for name, *_ in on_line]
     for name, _, _, _, values in on_line:
         width, count = float(values["w"]), float(values["nf"])
         assert width == FINGER_W * count and float(values["l"]) == SOURCE_L, f"{name} is {width}/{count} fingers"
+
+
+def check_line_groups(devices):
+    """Each line's search group must carry the kept group's current density,
+    so that the line voltage holds when the search group leaves: identical
+    sinks in the ratio of the diodes' widths, behind switches of the same
+    width per sink."""
+    def size(device):
+        values = device[4]
+        return float(values["w"]), float(values["l"])
+
+    def diodes(gate):
+        return [device for device in devices if device[2] == gate and device[1] == gate]
+
+    def sinks(drain):
+        return [device for device in devices if device[1] == drain and device[2] == "nbias"]
+
+    def switch(line, node):
+        found = [device for device in devices if {device[1], device[3]} == {line, node} and device[2] != "nbias"]
+        assert len(found) == 1, f"{len(found)} switches from {line} to {node}"
+        return found[0]
+
+    for line in ("vdp", "vdc"):
+        kept, search = diodes(line), diodes(f"{line}_search")
+        kept_sinks, search_sinks = sinks(f"{line}_kept"), sinks(f"{line}_search_sink")
+        assert len(kept) == len(search) == 1, line
+        assert kept_sinks and search_sinks, f"{line} lacks a kept or a search sink"
+        unit = size(kept_sinks[0])
+        assert all(size(sink) == unit for sink in kept_sinks + search_sinks), f"{line} sinks differ"
+        kept_w, kept_l = size(kept[0])
+        search_w, search_l = size(search[0])
+        assert search_l == kept_l, line
+        assert search_w * len(kept_sinks) == pytest.approx(kept_w * len(search_sinks)), line
+        kept_switch = size(switch(line, f"{line}_kept"))
+        search_switch = size(switch(f"{line}_search", f"{line}_search_sink"))
+        assert kept_switch[1] == search_switch[1], line
+        assert kept_switch[0] / len(kept_sinks) == pytest.approx(search_switch[0] / len(search_sinks)), line
+
+
+def test_dac_line_search_groups_keep_the_density():
+    check_line_groups(mos("lact_dac_bias"))
+
+
+def test_dac_line_rule_catches_a_search_sink_of_another_width():
+    devices = [(name, drain, gate, source, dict(values, w="10") if name.upper() == "XMNRX" else values)
+               for name, drain, gate, source, values in mos("lact_dac_bias")]
+    with pytest.raises(AssertionError):
+        check_line_groups(devices)
 
 
 def test_dac_unit_rule_catches_a_wider_finger(tmp_path, monkeypatch):
