@@ -106,6 +106,17 @@ def continuous_code(values):
     raise BenchError(f"the trip needs {wanted:g} A of replica current, outside the DAC's range")
 
 
+def copy_trip(values, fraction):
+    """Trip code of an exact copy of IX, without the replica's short fixed
+    group: the replica's trip moved by its code-0 offset against IX's, both
+    in their own mean LSB."""
+    def base(name):
+        lsb = sum(values[f"{name}_w{index}"] for index in range(6)) / 63
+        return values[f"{name}_0"] / lsb
+
+    return fraction + base("irep") - base("ix1")
+
+
 def at_fraction(values, code):
     """Every DAC output held at its current for a fractional code, as code 0."""
     whole = min(int(code), 62)
@@ -210,6 +221,9 @@ def main():
         print(f"{label}_fc_khz = {fc / 1e3:.6g}")
         print(f"{label}_fraction = {fraction:.4f}")
         print(f"{label}_fc_cont_khz = {fc_fraction / 1e3:.6g}")
+        trip = copy_trip(values, fraction)
+        print(f"{label}_copy_trip = {trip:.4f}")
+        print(f"{label}_rounding = {code - trip:.4f}")
 
     if corner == REFERENCE:
         return

@@ -60,3 +60,16 @@ def test_mim_swap_keeps_the_node_capacitance():
     assert swapped["c1p"] == pytest.approx(11.4e-12)
     assert swapped["crep"] == pytest.approx(7.0e-12 + 0.3e-12)
     assert swapped["cnode1"] == own["cnode1"]
+
+
+@pytest.mark.parametrize("half, shift", [(-0.5, -0.5), (0.5, 0.5)])
+def test_copy_trip_removes_the_replica_offset(half, shift):
+    values = card()
+    # a replica at 5/6 of IX with its fixed group moved by half an LSB
+    values["irep_0"] = 5 / 6 * (BASE + half * LSB)
+    values.update({f"irep_w{index}": 5 / 6 * LSB * (1 << index) for index in range(6)})
+    assert model_swap.copy_trip(values, 20.3) == pytest.approx(20.3 + shift)
+
+
+def test_copy_trip_of_an_exact_copy_is_the_fraction():
+    assert model_swap.copy_trip(card(), 17.8) == pytest.approx(17.8)
