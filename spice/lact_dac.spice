@@ -2,14 +2,15 @@
 * lact_dac.spice   current DAC, bias leaf and thirteen switched outputs
 * ----------------------------------------------------------------------------
 
-.subckt lact_dac vdd vss en nbias boost d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
+.subckt lact_dac vdd vss en nbias boost pd d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 + o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep
 
 * ----------------------------------------------------------------------------
 * Lines, boost and power-down
 * ----------------------------------------------------------------------------
+* The lines run at full current while pd is low and drop once the code is held.
 xbias  vdd vss en nbias boost vdp vdc dump
-+      o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep
++      o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep pd
 +      lact_dac_bias
 
 * ----------------------------------------------------------------------------
@@ -30,8 +31,10 @@ xo2x   vdd vdp vdc d5 d4 d3 d2 d1 d0 b5b b4b b3b b2b b1b b0b dump o2x   lact_dac
 xo2b   vdd vdp vdc d5 d4 d3 d2 d1 d0 b5b b4b b3b b2b b1b b0b dump o2b   lact_dac_out fingers=6
 
 * A replica unit of five fingers against six gives the copy ratio of 5/6.
-* Its extra half unit, which makes the search round, is in lact_dac_bias.
-xrep   vdd vdp vdc d5 d4 d3 d2 d1 d0 b5b b4b b3b b2b b1b b0b dump rep   lact_dac_out fingers=5
+* Its fixed group is 31 units and the half unit in lact_dac_bias makes it
+* 31.5, so the search, which keeps a bit while the ramp stays below the trip,
+* returns the nearest code rather than the code below.
+xrep   vdd vdp vdc d5 d4 d3 d2 d1 d0 b5b b4b b3b b2b b1b b0b dump rep   lact_dac_out fingers=5 fixed_units=31
 
 * ----------------------------------------------------------------------------
 * Wire-load estimates
