@@ -72,7 +72,9 @@ INTEGRATOR_SATURATED = [
     ("cascode", ("odp", "iagn", "ocp"), "nfet_01v8_lvt"),
     ("ix_sink", ("cp", "ix", "deg_msxp"), "nfet_01v8"),
     ("ib_sink", ("dp", "ib", "deg_msbp"), "nfet_01v8"),
-    ("out_copy", ("outpa", "odp", "vdd"), "pfet_01v8"),
+    ("out_copy", ("outpa", "pgp", "vdd"), "pfet_01v8"),
+    ("shift", ("vdd", "odp", "pgp"), "nfet_01v8_lvt"),
+    ("shift_sink", ("pgp", "fb", "vss"), "nfet_01v8"),
 ]
 
 # Replica copy and cascodes, off after ready, so they are read while ramping

@@ -67,6 +67,20 @@ C {lab_pin.sym} 1520 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {cross sink, class AB} 1440 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MNp L=4 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 570 0 0 {name=l251 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1220 630 0 0 {name=l252 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1180 600 0 0 {name=l253 sig_type=std_logic lab=iagp}
+C {lab_pin.sym} 1220 600 0 0 {name=l254 sig_type=std_logic lab=cn}
+T {neutraliser: 0.75 of the charging unit's Cgs + Cgb at idle} 1140 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 600 0 0 {name=MNn L=4 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1520 570 0 0 {name=l255 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1520 630 0 0 {name=l256 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1480 600 0 0 {name=l257 sig_type=std_logic lab=iagn}
+C {lab_pin.sym} 1520 600 0 0 {name=l258 sig_type=std_logic lab=cp}
+T {neutraliser: 0.75 of the charging unit's Cgs + Cgb at idle} 1440 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MOp L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=ocp}
@@ -81,34 +95,90 @@ C {lab_pin.sym} 320 230 0 0 {name=l30 sig_type=std_logic lab=ocp}
 C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=iagn}
 C {lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=ocp}
 T {cascode from the far MD gate: MO drain at MX drain + nVT ln((IX+Io)/Io)} 240 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPDp1 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPDp1 L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 230 0 0 {name=l34 sig_type=std_logic lab=odp}
-C {lab_pin.sym} 580 200 0 0 {name=l35 sig_type=std_logic lab=odp}
+C {lab_pin.sym} 580 200 0 0 {name=l35 sig_type=std_logic lab=pgp}
 C {lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {output diode, two units; branch of its own above MK} 540 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MPDp2 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {output diode, two units, gate shifted below its drain} 540 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MPDp2 L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 170 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 230 0 0 {name=l38 sig_type=std_logic lab=odp}
-C {lab_pin.sym} 880 200 0 0 {name=l39 sig_type=std_logic lab=odp}
+C {lab_pin.sym} 880 200 0 0 {name=l39 sig_type=std_logic lab=pgp}
 C {lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {output diode, two units; branch of its own above MK} 840 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPAp L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {output diode, two units, gate shifted below its drain} 840 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPAp L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 170 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 230 0 0 {name=l42 sig_type=std_logic lab=outpa}
-C {lab_pin.sym} 1180 200 0 0 {name=l43 sig_type=std_logic lab=odp}
+C {lab_pin.sym} 1180 200 0 0 {name=l43 sig_type=std_logic lab=pgp}
 C {lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {Io/2 copy} 1140 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MPBp L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MPBp L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 170 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 230 0 0 {name=l46 sig_type=std_logic lab=outpb}
-C {lab_pin.sym} 1480 200 0 0 {name=l47 sig_type=std_logic lab=odp}
+C {lab_pin.sym} 1480 200 0 0 {name=l47 sig_type=std_logic lab=pgp}
 C {lab_pin.sym} 1520 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {Io/2 copy} 1440 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=MFp L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 170 0 0 {name=l259 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 230 0 0 {name=l260 sig_type=std_logic lab=pgp}
+C {lab_pin.sym} 1780 200 0 0 {name=l261 sig_type=std_logic lab=odp}
+C {lab_pin.sym} 1820 200 0 0 {name=l262 sig_type=std_logic lab=pgp}
+T {level shift: diode gate one lvt Vgs below odp, so MK keeps its headroom} 1740 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MFSp L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 170 0 0 {name=l263 sig_type=std_logic lab=pgp}
+C {lab_pin.sym} 2120 230 0 0 {name=l264 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 200 0 0 {name=l265 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 2120 200 0 0 {name=l266 sig_type=std_logic lab=vss}
+T {shift sink, 1/16 uA: more current peaks the mirror} 2040 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1000 0 0 {name=MFn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 970 0 0 {name=l267 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 1030 0 0 {name=l268 sig_type=std_logic lab=pgn}
+C {lab_pin.sym} 1780 1000 0 0 {name=l269 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 1820 1000 0 0 {name=l270 sig_type=std_logic lab=pgn}
+T {level shift: diode gate one lvt Vgs below odn, so MK keeps its headroom} 1740 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MFSn L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 970 0 0 {name=l271 sig_type=std_logic lab=pgn}
+C {lab_pin.sym} 2120 1030 0 0 {name=l272 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 1000 0 0 {name=l273 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 2120 1000 0 0 {name=l274 sig_type=std_logic lab=vss}
+T {shift sink, 1/16 uA: more current peaks the mirror} 2040 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=MPF L=4 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 1570 0 0 {name=l275 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 1630 0 0 {name=l276 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1780 1600 0 0 {name=l277 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1820 1600 0 0 {name=l278 sig_type=std_logic lab=vdd}
+T {1/8 of the 1 uA line for the shift sinks} 1740 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=MFD L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2120 1570 0 0 {name=l279 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 2120 1630 0 0 {name=l280 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 1600 0 0 {name=l281 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 2120 1600 0 0 {name=l282 sig_type=std_logic lab=vss}
+T {shift sink diode, twice each sink} 2040 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=MCBp L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2420 170 0 0 {name=l283 sig_type=std_logic lab=pgp}
+C {lab_pin.sym} 2420 230 0 0 {name=l284 sig_type=std_logic lab=pgp}
+C {lab_pin.sym} 2380 200 0 0 {name=l285 sig_type=std_logic lab=odp}
+C {lab_pin.sym} 2420 200 0 0 {name=l286 sig_type=std_logic lab=pgp}
+T {bypass across the shift, damps the mirror} 2340 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1000 0 0 {name=MCBn L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2420 970 0 0 {name=l287 sig_type=std_logic lab=pgn}
+C {lab_pin.sym} 2420 1030 0 0 {name=l288 sig_type=std_logic lab=pgn}
+C {lab_pin.sym} 2380 1000 0 0 {name=l289 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 2420 1000 0 0 {name=l290 sig_type=std_logic lab=pgn}
+T {bypass across the shift, damps the mirror} 2340 1045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSAP L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=inp}
@@ -193,32 +263,32 @@ C {lab_pin.sym} 620 1030 0 0 {name=l112 sig_type=std_logic lab=ocn}
 C {lab_pin.sym} 580 1000 0 0 {name=l113 sig_type=std_logic lab=iagp}
 C {lab_pin.sym} 620 1000 0 0 {name=l114 sig_type=std_logic lab=ocn}
 T {cascode from the far MD gate: MO drain at MX drain + nVT ln((IX+Io)/Io)} 540 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MPDn1 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MPDn1 L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 920 970 0 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1030 0 0 {name=l116 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 880 1000 0 0 {name=l117 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 880 1000 0 0 {name=l117 sig_type=std_logic lab=pgn}
 C {lab_pin.sym} 920 1000 0 0 {name=l118 sig_type=std_logic lab=vdd}
-T {output diode, two units; branch of its own above MK} 840 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPDn2 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {output diode, two units, gate shifted below its drain} 840 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPDn2 L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 970 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 1030 0 0 {name=l120 sig_type=std_logic lab=odn}
-C {lab_pin.sym} 1180 1000 0 0 {name=l121 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 1180 1000 0 0 {name=l121 sig_type=std_logic lab=pgn}
 C {lab_pin.sym} 1220 1000 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {output diode, two units; branch of its own above MK} 1140 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=MPAn L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {output diode, two units, gate shifted below its drain} 1140 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1000 0 0 {name=MPAn L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 970 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 1030 0 0 {name=l124 sig_type=std_logic lab=outna}
-C {lab_pin.sym} 1480 1000 0 0 {name=l125 sig_type=std_logic lab=odn}
+C {lab_pin.sym} 1480 1000 0 0 {name=l125 sig_type=std_logic lab=pgn}
 C {lab_pin.sym} 1520 1000 0 0 {name=l126 sig_type=std_logic lab=vdd}
 T {Io/2 copy} 1440 1045 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPBn L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPBn L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 1170 0 0 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1230 0 0 {name=l128 sig_type=std_logic lab=outnb}
-C {lab_pin.sym} -20 1200 0 0 {name=l129 sig_type=std_logic lab=odn}
+C {lab_pin.sym} -20 1200 0 0 {name=l129 sig_type=std_logic lab=pgn}
 C {lab_pin.sym} 20 1200 0 0 {name=l130 sig_type=std_logic lab=vdd}
 T {Io/2 copy} -60 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MSAN L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X

@@ -36,12 +36,25 @@ def devices(cell):
     return found
 
 
+def nets(cell):
+    """Drain, gate, source and body of every device, by name."""
+    text = re.sub(r"\n\+", " ", (CELLS / f"{cell}.spice").read_text())
+    return {words[0]: words[1:5] for words in map(str.split, text.splitlines())
+            if len(words) > 5 and words[0].upper().startswith("X")}
+
+
 def test_every_loop_and_reference_device_is_one_unit():
     units = set()
     for cell in UNIT_CELLS:
+        terminals = nets(cell)
         lvt = [(name, values) for name, model, values in devices(cell) if model == LVT]
         assert lvt, f"{cell} has no {LVT} device"
         for name, values in lvt:
+            # A neutraliser has drain, source and body on one node and is
+            # sized as a capacitor, not as a loop unit.
+            drain, gate, source, body = terminals[name]
+            if drain == source == body and values["w"] != "40":
+                continue
             units.add((values["w"], values["l"], values.get("nf", "1"), values.get("m", "1"),
                        values.get("mult", "1")))
     assert units == {("40", "4", "1", "1", "1")}, units
@@ -81,7 +94,10 @@ def mirror_devices(cell):
         if len(words) > 5 and words[0].upper().startswith("X") and "pfet" in words[5]:
             values = {key.lower(): value for key, value in re.findall(r"(\w+)=('[^']*'|\S+)", line)}
             pmos.append((words[0], words[1], words[2], words[5], values))
-    diodes = {gate for _, drain, gate, _, _ in pmos if drain == gate}
+    # a diode's gate may sit one follower Vgs below its drain
+    followers = {(words[2], words[3]) for words in map(str.split, text.splitlines())
+                 if len(words) > 5 and words[0].upper().startswith("X") and "nfet" in words[5]}
+    diodes = {gate for _, drain, gate, _, _ in pmos if drain == gate or (drain, gate) in followers}
     return [(name, model, values) for name, drain, gate, model, values in pmos if gate in diodes]
 
 
@@ -101,13 +117,14 @@ def test_integrator_mirrors_are_pfet_01v8():
 def test_mirror_rule_catches_an_lvt_mirror(tmp_path, monkeypatch):
     source = (CELLS / "lact_integrator.spice").read_text()
     lines = source.splitlines(keepends=True)
+    mirrors = {name for name, _, _ in mirror_devices("lact_integrator")}
     for index, line in enumerate(lines):
         words = line.split()
-        if len(words) > 5 and words[5] == "sky130_fd_pr__pfet_01v8" and words[1] == words[2]:
+        if len(words) > 5 and words[5] == "sky130_fd_pr__pfet_01v8" and words[0] in mirrors:
             lines[index] = line.replace("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", 1)
             break
     else:
-        pytest.fail("no diode-connected pfet_01v8 in lact_integrator")
+        pytest.fail("no pfet_01v8 mirror in lact_integrator")
     (tmp_path / "lact_integrator.spice").write_text("".join(lines))
     monkeypatch.setattr(__import__(__name__), "CELLS", tmp_path)
     with pytest.raises(AssertionError):
