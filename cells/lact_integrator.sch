@@ -73,14 +73,14 @@ C {lab_pin.sym} 1220 570 0 0 {name=l251 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1220 630 0 0 {name=l252 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1180 600 0 0 {name=l253 sig_type=std_logic lab=iagp}
 C {lab_pin.sym} 1220 600 0 0 {name=l254 sig_type=std_logic lab=cn}
-T {neutraliser: 0.75 of the charging unit's Cgs + Cgb at idle} 1140 645 0 0 0.15 0.15 {}
+T {neutraliser: 0.75 of the charging unit's Cgs + Cgb at idle, on the far node} 1140 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 600 0 0 {name=MNn L=4 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 570 0 0 {name=l255 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1520 630 0 0 {name=l256 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1480 600 0 0 {name=l257 sig_type=std_logic lab=iagn}
 C {lab_pin.sym} 1520 600 0 0 {name=l258 sig_type=std_logic lab=cp}
-T {neutraliser: 0.75 of the charging unit's Cgs + Cgb at idle} 1440 645 0 0 0.15 0.15 {}
+T {neutraliser: 0.75 of the charging unit's Cgs + Cgb at idle, on the far node} 1440 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MOp L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=ocp}
@@ -403,6 +403,34 @@ C {lab_pin.sym} 320 2030 0 0 {name=l210 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2000 0 0 {name=l211 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 2000 0 0 {name=l212 sig_type=std_logic lab=vss}
 T {en inverter} 240 2045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MDUM1 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2370 0 0 {name=l301 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2430 0 0 {name=l302 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 2400 0 0 {name=l303 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2400 0 0 {name=l304 sig_type=std_logic lab=vss}
+T {dummy unit at a loop row end} -60 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2400 0 0 {name=MDUM2 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 2370 0 0 {name=l305 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 2430 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 2400 0 0 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 2400 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {dummy unit at a loop row end} 240 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2400 0 0 {name=MDUM3 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 2370 0 0 {name=l309 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 2430 0 0 {name=l310 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 2400 0 0 {name=l311 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 2400 0 0 {name=l312 sig_type=std_logic lab=vss}
+T {dummy unit at a loop row end} 540 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 2400 0 0 {name=MDUM4 L=4 W=40 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 2370 0 0 {name=l313 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 2430 0 0 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 2400 0 0 {name=l315 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 2400 0 0 {name=l316 sig_type=std_logic lab=vss}
+T {dummy unit at a loop row end} 840 2445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2800 0 0 {name=RDSXD W=0.35 L=193 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2770 0 0 {name=l227 sig_type=std_logic lab=deg_msxd}
 C {lab_pin.sym} 0 2830 0 0 {name=l228 sig_type=std_logic lab=vss}

@@ -513,33 +513,45 @@ finish lact_reference
 # Loop units in one row, the p and n device of each loop position side by
 # side and the pairs alternating p n, n p, so both halves have their
 # centroid at the row's middle. The level stack and followers sit in the
-# row above. Both rows share one deep n-well at vdd, and an n-well sheet
-# over it leaves each unit a p-well of its own, tied by its ring to its
-# body net, so every unit is drawn alike whatever its body.
+# row above with the diode level shifts. A dummy unit closes each end of
+# both rows, and the neutralisers sit beside the charging devices. Both
+# rows share one deep n-well at vdd, and an n-well sheet over it leaves
+# each unit a p-well of its own, tied by its ring to its body net, so
+# every unit is drawn alike whatever its body.
 set loop {
+    DUM1 {vss vss vss vss}
     MINp {inp inp vss vss}       MINn {inn inn vss vss}
     MAn  {iafn iafn inn inn}     MAp  {iafp iafp inp inp}
     MBp  {vdl iafp dp dp}        MBn  {vdl iafn dn dn}
     MCn  {iagn iagn dn dn}       MCp  {iagp iagp dp dp}
     MDp  {vdl iagp cp cp}        MDn  {vdl iagn cn cn}
-    MXn  {cp cn vss vss}         MXp  {cn cp vss vss}
-    MOp  {ocp cp vss vss}        MOn  {ocn cn vss vss}
-    MKn  {odn iagp ocn ocn}      MKp  {odp iagn ocp ocp}
+    MNn  {cp iagn cp cp}         MNp  {cn iagp cn cn}
+    MXp  {cn cp vss vss}         MXn  {cp cn vss vss}
+    MOn  {ocn cn vss vss}        MOp  {ocp cp vss vss}
+    MKp  {odp iagn ocp ocp}      MKn  {odn iagp ocn ocn}
+    DUM2 {vss vss vss vss}
 }
+# neutraliser width, a capacitor rather than a loop unit
+set neutral {MNn 24 MNp 24}
 set stack {
+    DUM3 {vss vss vss vss}
+    MFp  {vdd odp pgp pgp}       MCBp {pgp odp pgp pgp}
     MSF1 {vdd s3 vdl vdl}        MSF2 {vdd s3 vdl vdl}
     MS1  {s1 s1 vss vss}         MS2  {s2 s2 s1 s1}
     MS3  {s3 s3 s2 s2}           MSF3 {vdd s3 vdl vdl}
-    MSF4 {vdd s3 vdl vdl}
+    MSF4 {vdd s3 vdl vdl}        MCBn {pgn odn pgn pgn}
+    MFn  {vdd odn pgn pgn}
+    DUM4 {vss vss vss vss}
 }
 # mirrors, sinks and resistors mirrored about the middle of their rows,
 # the sink diodes at the centre and the output diodes' units at the ends
 set prow {
-    MPDp1 pfet_01v8 5 2 {odp odp vdd vdd}     MPDn1 pfet_01v8 5 2 {odn odn vdd vdd}
-    MPAp  pfet_01v8 5 2 {outpa odp vdd vdd}   MPAn  pfet_01v8 5 2 {outna odn vdd vdd}
-    MPBn  pfet_01v8 5 2 {outnb odn vdd vdd}   MPBp  pfet_01v8 5 2 {outpb odp vdd vdd}
-    MPDn2 pfet_01v8 5 2 {odn odn vdd vdd}     MPDp2 pfet_01v8 5 2 {odp odp vdd vdd}
+    MPDp1 pfet_01v8 10 2 {odp pgp vdd vdd}    MPDn1 pfet_01v8 10 2 {odn pgn vdd vdd}
+    MPAp  pfet_01v8 10 2 {outpa pgp vdd vdd}  MPAn  pfet_01v8 10 2 {outna pgn vdd vdd}
+    MPBn  pfet_01v8 10 2 {outnb pgn vdd vdd}  MPBp  pfet_01v8 10 2 {outpb pgp vdd vdd}
+    MPDn2 pfet_01v8 10 2 {odn pgn vdd vdd}    MPDp2 pfet_01v8 10 2 {odp pgp vdd vdd}
     MPS   pfet_01v8 4 4 {s3 pbias vdd vdd}    MENP  pfet_01v8 1 0.5 {enb en vdd vdd}
+    MPF   pfet_01v8 0.5 4 {fb pbias vdd vdd}
 }
 set nrow {
     MSAP nfet_01v8 8 8 {inp ix deg_msap vss}      MSXP nfet_01v8 8 8 {cp ix deg_msxp vss}
@@ -548,6 +560,8 @@ set nrow {
     MSXN nfet_01v8 8 8 {cn ix deg_msxn vss}       MSAN nfet_01v8 8 8 {inn ix deg_msan vss}
     MDSP nfet_01v8 1 1 {cp enb vss vss}           MDSN nfet_01v8 1 1 {cn enb vss vss}
     MENN nfet_01v8 1 0.5 {enb en vss vss}
+    MFSp nfet_01v8 2 4 {pgp fb vss vss}          MFD  nfet_01v8 4 4 {fb fb vss vss}
+    MFSn nfet_01v8 2 4 {pgn fb vss vss}
 }
 set rrow {
     RDSAP res_high_po 0.35 193 {vss deg_msap vss}    RDSXP res_high_po 0.35 193 {vss deg_msxp vss}
@@ -563,28 +577,30 @@ set units {}
 set n 0
 foreach {name nets} $loop {
     set x [expr {$left + 4.31 + $n * $lvtpitch}]
-    lappend placed [list $name nfet_01v8_lvt $x 3 40 4 $nets]
-    lappend units $x 3
+    set w [expr {[dict exists $neutral $name] ? [dict get $neutral $name] : 40}]
+    lappend placed [list $name nfet_01v8_lvt $x 3 $w 4 $nets]
+    lappend units $x 3 $w
     incr n
 }
+set loopcount $n
 set n 0
 foreach {name nets} $stack {
-    set x [expr {$left + 4.31 + (4.5 + $n) * $lvtpitch}]
+    set x [expr {$left + 4.31 + (($loopcount - [llength $stack] / 2) / 2.0 + $n) * $lvtpitch}]
     lappend placed [list $name nfet_01v8_lvt $x 4 40 4 $nets]
-    lappend units $x 4
+    lappend units $x 4 40
     incr n
 }
 set x0 $left
-set x1 [expr {$left + 8.62 + 15 * $lvtpitch}]
+set x1 [expr {$left + 8.62 + ($loopcount - 1) * $lvtpitch}]
 
 # The p nets take the lower tracks and buses and the n nets the upper
 # ones, in the same sequence, so that no two nets of a pair run side by
 # side. Their coupling would add to the differential capacitance that the
 # replica does not see.
 set order {
-    inp iafp iagp dp cp ocp odp outpa outpb deg_msap deg_msxp deg_msbp
-    vdd vss vdl s1 s2 s3 ix ib deg_msxd deg_msbd pbias en enb
-    inn iafn iagn dn cn ocn odn outna outnb deg_msan deg_msxn deg_msbn
+    inp iafp iagp dp cp ocp odp pgp outpa outpb deg_msap deg_msxp deg_msbp
+    vdd vss vdl s1 s2 s3 ix ib deg_msxd deg_msbd pbias fb en enb
+    inn iafn iagn dn cn ocn odn pgn outna outnb deg_msan deg_msxn deg_msbn
 }
 set extra {vdd 5 u}
 channels $placed $extra 3
@@ -598,8 +614,9 @@ set y0 [expr {$rowy(3) - 21.35 - 1.03}]
 set y1 [expr {$rowy(4) + 21.35 + 1.03}]
 rect dnwell $x0 $y0 $x1 $y1
 rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
-foreach {x row} $units {
-    box [grid [expr {$x - 3.28}]]um [grid [expr {$rowy($row) - 21.35}]]um [grid [expr {$x + 3.28}]]um [grid [expr {$rowy($row) + 21.35}]]um
+foreach {x row w} $units {
+    set hy [expr {$w / 2.0 + 1.35}]
+    box [grid [expr {$x - 3.28}]]um [grid [expr {$rowy($row) - $hy}]]um [grid [expr {$x + 3.28}]]um [grid [expr {$rowy($row) + $hy}]]um
     erase nwell
 }
 foreach row {3 4} {
