@@ -12,3 +12,12 @@ crossings: build
 	  --out build/crossings
 	-signoff sim sweeps/crossings.toml offset --corner $(CROSSINGS) --samples 5 -j 4 \
 	  --out build/crossings_offset
+
+# Charging-gate coupling against the neutraliser's gate capacitance at idle
+# and at both THD peaks, at every corner. Figures land in
+# build/neutraliser/spec/table.md.
+.PHONY: neutraliser
+
+neutraliser: build
+	signoff sim sweeps/neutraliser.toml neutraliser --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
+	  -j 2 --out build/neutraliser
