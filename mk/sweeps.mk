@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # sweeps.mk   crossings beyond the sign-off corners, outside CI
 # ----------------------------------------------------------------------------
-CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,tt_cold_lv
 
 .PHONY: crossings
 
