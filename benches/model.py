@@ -83,7 +83,7 @@ iref   0 irefs 1u
 viref  irefs iref 0
 ven    en 0 {vdd}
 vpd    pd 0 0
-xbias  vdd vss iref en vcm nbias pbias  lact_bias
+xbias  vdd vss iref en vcm nbias pbias nbiasr  lact_bias
 xref   vdd vss nbias pbias pd vref  lact_reference
 ivcm   0 vcml dc 0
 vvcm   vcml vcm 0
@@ -232,7 +232,7 @@ def stage_deck(work, vdd, code, first_input, control):
     return f"""* LACT model parameters from the DAC, integrators and output stage
 {includes(work, core_only=True)}
 {supplies(vdd)}{chr(10).join(logic)}
-xbias  vdd vss iref en vcm nbias pbias  lact_bias
+xbias  vdd vss iref en vcm nbias pbias nbiasr  lact_bias
 xbuf   vdd vss c0 c1 c2 c3 c4 c5 rsti runi firei boosti pdi
 +      d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b rst run runb fire boost pd  lact_buffer
 xdac   vdd vss en nbias boost pd d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
@@ -313,14 +313,14 @@ def input_path(work, vdd, code):
     deck = f"""* LACT model parameters from the input path at code {code}
 {includes(work, core_only=True)}
 {supplies(vdd)}{inputs("dc 0 ac 1")}{logic}
-xbias  vdd vss iref en vcm nbias pbias  lact_bias
+xbias  vdd vss iref en vcm nbias pbias nbiasr  lact_bias
 xbuf   vdd vss c0 c1 c2 c3 c4 c5 rsti runi firei boosti pdi
 +      d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b rst run runb fire boost pd  lact_buffer
 xdac   vdd vss en nbias boost pd d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 +      o1fp o1gp o1fn o1gn qo1x o1b o2fp o2gp o2fn o2gn o2x o2b rep  lact_dac
 vqo1x  qo1x o1x 0
-xrgcp  vdd vss inp vcm rgcp ampp ampp nbias pbias  lact_rgc
-xrgcn  vdd vss inn vcm rgcn ampn ampn nbias pbias  lact_rgc
+xrgcp  vdd vss inp vcm rgcp ampp ampp nbiasr pbias  lact_rgc
+xrgcn  vdd vss inn vcm rgcn ampn ampn nbiasr pbias  lact_rgc
 xsplit vdd vss rgcp rgcn s1n s1p o1x  lact_split
 vs1n   s1n a1n 0
 vs1p   s1p a1p 0

@@ -34,7 +34,7 @@ Vb5   b5b   0     {vdd}
 
 * ---------------------------------------------------------------- circuit
 .include spice/lact_dac.spice
-Xbias vdd 0 iref en vcm nbias pbias                      lact_bias
+Xbias vdd 0 iref en vcm nbias pbias nbiasr                   lact_bias
 Xdac  vdd 0 en nbias boost pd d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 +     o1fp o1gp o1fn o1gn o1x o1b o2fp o2gp o2fn o2gn o2x o2b rep  lact_dac
 Xrep  vdd 0 rep ramp rst run runb pd                     lact_replica

@@ -18,7 +18,7 @@ Vss    vss    0  0
 Iref   0      iref  1u
 Ven    en     0  {vdd}
 Vboost boost  0  0
-Xbias  vdd vss iref en vcm nbias pbias lact_bias
+Xbias  vdd vss iref en vcm nbias pbias nbiasr lact_bias
 
 * ----------------------------------------------------------------------------
 * Input source at vcm plus an offset
@@ -44,7 +44,7 @@ Egsource gate_source 0  vcm 0 1
 XMgate gate_drain amp gate_source gate_source sky130_fd_pr__nfet_01v8_lvt L=1 W=60 nf=1
 +      ad=17.4 pd=120.58 as=17.4 ps=120.58 nrd=0.00483 nrs=0.00483 sa=0 sb=0 sd=0 mult=1 m=1
 
-Xdut vdd vss pad vcm out amp cg nbias pbias lact_rgc
+Xdut vdd vss pad vcm out amp cg nbiasr pbias lact_rgc
 
 .control
 * ----------------------------------------------------------------------------

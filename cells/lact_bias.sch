@@ -13,6 +13,7 @@ C {ipin.sym} -300 -240 0 0 {name=p3 lab=en}
 C {opin.sym} -300 -200 0 0 {name=p5 lab=vcm}
 C {opin.sym} -300 -180 0 0 {name=p6 lab=nbias}
 C {opin.sym} -300 -160 0 0 {name=p7 lab=pbias}
+C {opin.sym} -300 -140 0 0 {name=p8 lab=nbiasr}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RVCM W=0.35 L=597 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=nbias}
@@ -97,3 +98,27 @@ C {capa.sym} 0 600 0 0 {name=Cw_enb m=1 value=5f footprint=1206 device="wire est
 C {lab_pin.sym} 0 570 0 0 {name=l64 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 0 630 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {No pbias boost: it raised every PMOS copy during the wait. In power-down iref flows on through RVCM and MNOFF to vss.} 0 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPR L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 770 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 830 0 0 {name=l202 sig_type=std_logic lab=nbiasr}
+C {lab_pin.sym} -20 800 0 0 {name=l203 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 800 0 0 {name=l210 sig_type=std_logic lab=vdd}
+T {1 uA copy of pbias for the RGC sinks' own diode} -60 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNR L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 970 0 0 {name=l211 sig_type=std_logic lab=nbiasr}
+C {lab_pin.sym} 20 1030 0 0 {name=l212 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1000 0 0 {name=l213 sig_type=std_logic lab=nbiasr}
+C {lab_pin.sym} 20 1000 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {as MNREF, so the wide RGC sinks charge their gates without pulling nbias} -60 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MNOFFR L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 770 0 0 {name=l204 sig_type=std_logic lab=nbiasr}
+C {lab_pin.sym} 320 830 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 800 0 0 {name=l206 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 320 800 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {as MNOFF} 240 845 0 0 0.15 0.15 {}
+C {capa.sym} 600 800 0 0 {name=Cw_nbiasr m=1 value=50f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 600 770 0 0 {name=l208 sig_type=std_logic lab=nbiasr}
+C {lab_pin.sym} 600 830 0 0 {name=l209 sig_type=std_logic lab=vss}

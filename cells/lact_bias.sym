@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 160 {}
-L 4 80 160 -80 160 {}
-L 4 -80 160 -80 -20 {}
+L 4 80 -20 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
 T {vdd} -75 -5 0 0 0.15 0.15 {}
@@ -32,5 +32,8 @@ T {nbias} -75 115 0 0 0.15 0.15 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=pbias dir=out}
 L 4 -100 140 -80 140 {}
 T {pbias} -75 135 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=nbiasr dir=out}
+L 4 -100 160 -80 160 {}
+T {nbiasr} -75 155 0 0 0.15 0.15 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 85 -35 0 0 0.2 0.2 {}

@@ -22,16 +22,16 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=pad}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {100.0 kOhm at tt, 27 C} -60 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=4 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=4 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -30 0 0 {name=l4 sig_type=std_logic lab=x}
 C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=sink_mid}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {sink Ik 1.6 uA, stack of two} 240 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=4 W=12.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {sink Ik 1.6 uA, four in series at four times the area for flicker noise} 240 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=4 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -30 0 0 {name=l8 sig_type=std_logic lab=sink_mid}
+C {lab_pin.sym} 620 -30 0 0 {name=l8 sig_type=std_logic lab=sink_low}
 C {lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 0 0 0 {name=l11 sig_type=std_logic lab=vss}
@@ -146,3 +146,17 @@ C {lab_pin.sym} 1500 630 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {capa.sym} 0 800 0 0 {name=Cw_out m=1 value=20f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 770 0 0 {name=l79 sig_type=std_logic lab=out}
 C {lab_pin.sym} 0 830 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=M1B L=4 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 -630 0 0 {name=l101 sig_type=std_logic lab=sink_mid}
+C {lab_pin.sym} 320 -570 0 0 {name=l102 sig_type=std_logic lab=sink_lower}
+C {lab_pin.sym} 280 -600 0 0 {name=l103 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 320 -600 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {sink, second in series} 240 -555 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=M2B L=4 W=25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 -630 0 0 {name=l105 sig_type=std_logic lab=sink_lower}
+C {lab_pin.sym} 620 -570 0 0 {name=l106 sig_type=std_logic lab=sink_low}
+C {lab_pin.sym} 580 -600 0 0 {name=l107 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 620 -600 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {sink, third in series} 540 -555 0 0 0.15 0.15 {}

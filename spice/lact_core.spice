@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 * Bias and logic buffers
 * ----------------------------------------------------------------------------
-xbias  vdd vss iref en vcm nbias pbias  lact_bias
+xbias  vdd vss iref en vcm nbias pbias nbiasr  lact_bias
 xbuf   vdd vss c0 c1 c2 c3 c4 c5 rsti runi firei boosti pdi
 +      d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b rst run runb fire boost pd
 +      lact_buffer
@@ -28,8 +28,8 @@ xdac   vdd vss en nbias boost pd d0 d1 d2 d3 d4 d5 b0b b1b b2b b3b b4b b5b
 * ----------------------------------------------------------------------------
 * Signal path
 * ----------------------------------------------------------------------------
-xrgcp  vdd vss inp vcm rp ampp ampp nbias pbias  lact_rgc
-xrgcn  vdd vss inn vcm sn ampn ampn nbias pbias  lact_rgc
+xrgcp  vdd vss inp vcm rp ampp ampp nbiasr pbias  lact_rgc
+xrgcn  vdd vss inn vcm sn ampn ampn nbiasr pbias  lact_rgc
 xsplit vdd vss rp sn a1n a1p o1x  lact_split
 
 * int1 halves drive int2 together; int2 halves split between the outputs

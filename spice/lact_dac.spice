@@ -31,10 +31,12 @@ xo2x   vdd vdp vdc d5 d4 d3 d2 d1 d0 b5b b4b b3b b2b b1b b0b dump o2x   lact_dac
 xo2b   vdd vdp vdc d5 d4 d3 d2 d1 d0 b5b b4b b3b b2b b1b b0b dump o2b   lact_dac_out fingers=6
 
 * A replica unit of five fingers against six gives the copy ratio of 5/6.
-* Its fixed group is 31 units and the half unit in lact_dac_bias makes it
-* 31.5, so the search, which keeps a bit while the ramp stays below the trip,
-* returns the nearest code rather than the code below.
-xrep   vdd vdp vdc d5 d4 d3 d2 d1 d0 b5b b4b b3b b2b b1b b0b dump rep   lact_dac_out fingers=5 fixed_units=31
+* Its fixed group is 26 units and the half unit in lact_dac_bias makes it
+* 26.5. The half unit short makes the search, which keeps a bit while the
+* ramp stays below the trip, return the nearest code rather than the code
+* below. The other five units centre typical: the neutralisers took the
+* charging-gate lift out of the integrators, so the pole per IX fell.
+xrep   vdd vdp vdc d5 d4 d3 d2 d1 d0 b5b b4b b3b b2b b1b b0b dump rep   lact_dac_out fingers=5 fixed_units=26
 
 * ----------------------------------------------------------------------------
 * Wire-load estimates

@@ -276,9 +276,9 @@ def check_dac_level(text):
             assert nodes[-1] not in outputs, f"{nodes[-1]} is driven twice"
             outputs[nodes[-1]] = (values.get("fingers"), values.get("fixed_units", "32"))
     assert biases == 1, f"{biases} bias leaves"
-    # The replica's fixed group is short by a unit, and the half unit in the
-    # bias leaf brings it to 31.5, so the search rounds to the nearest code.
-    assert outputs == {**{name: ("6", "32") for name in MAIN_OUTPUTS}, "rep": ("5", "31")}, outputs
+    # The replica's fixed group is 26 units, and the half unit in the bias
+    # leaf brings it to 26.5, so the search rounds to the nearest code.
+    assert outputs == {**{name: ("6", "32") for name in MAIN_OUTPUTS}, "rep": ("5", "26")}, outputs
 
 
 def test_dac_level_has_thirteen_outputs():
@@ -295,7 +295,7 @@ def test_dac_level_rule_catches_a_missing_output():
 
 def test_dac_level_rule_catches_a_full_replica_fixed_group():
     text = DAC_LEVEL.read_text()
-    bad = re.sub(r"(^xrep .*) fixed_units=31", r"\g<1>", text, flags=re.MULTILINE)
+    bad = re.sub(r"(^xrep .*) fixed_units=26", r"\g<1>", text, flags=re.MULTILINE)
     assert bad != text
     with pytest.raises(AssertionError):
         check_dac_level(bad)
