@@ -111,12 +111,12 @@ run and from `make model-thd`.
      - Status
    * - cutoff after calibration, kHz
      - 184 to 216
-     - 199.0
-     - 189.6
-     - 181.7
-     - 223.1
-     - 211.0
-     - missed
+     - 200.0
+     - 191.2
+     - 193.7
+     - 208.1
+     - 211.4
+     - met
    * - enable to output settled within 1%, us
      - 60 max
      - 52.51
@@ -127,39 +127,39 @@ run and from `make model-thd`.
      - met
    * - DC gain after calibration, dB
      - -1 to +1
+     - +0.21
      - +0.20
-     - +0.16
-     - -0.36
-     - +0.64
-     - -0.08
+     - -0.51
+     - +0.57
+     - -0.19
      - met
    * - THD at 50 kHz, half-bias peak, dBc
      - -40 max
-     - -40.13
-     - -38.88
-     - -40.29
-     - -38.77
-     - -39.80
-     - missed
+     - -41.61
+     - -40.82
+     - -42.01
+     - -40.83
+     - -41.84
+     - met
    * - input-referred noise, 1 Hz to 200 kHz, uV rms (.noise estimate)
      - 200 max
-     - 191.1
+     - 197.0
      - --
      - --
      - --
      - --
      - met
-   * - enabled power, uW
+   * - enabled power, larger of the search mean and after ready, uW
      - 90 max
-     - 84.2
+     - 128.8 (85.5 after ready)
      - --
      - --
      - --
      - --
-     - met
+     - missed
    * - power-down supply current, nA
      - 50 max
-     - 22.5
+     - 22.3
      - --
      - --
      - --
@@ -175,27 +175,27 @@ run and from `make model-thd`.
      - met
    * - RGC loop gain at 1 kHz, dB
      - 40 min
-     - 47.8
-     - 48.2
-     - 46.2
-     - 50.0
-     - 47.5
+     - 59.8
+     - 60.1
+     - 58.1
+     - 62.0
+     - 59.5
      - met
    * - RGC phase margin, deg
      - 45 min
-     - 69.4
-     - 75.4
-     - 70.0
-     - 68.5
-     - 64.9
+     - 74.5
+     - 82.7
+     - 76.4
+     - 72.2
+     - 67.7
      - met
    * - model cutoff against transistors at the model's code, % (model)
      - 3 max
-     - 0.75
-     - 0.61
-     - 0.66
-     - 0.78
-     - 1.02
+     - 1.79
+     - 2.58
+     - 2.09
+     - 2.15
+     - 2.59
      - met
    * - controller bench failures, unknowns after reset
      - 0
@@ -215,11 +215,11 @@ run and from `make model-thd`.
      - met
    * - THD at 50 kHz, stretch, dBc
      - -50 max
-     - -40.13
-     - -38.88
-     - -40.29
-     - -38.77
-     - -39.80
+     - -41.61
+     - -40.82
+     - -42.01
+     - -40.83
+     - -41.84
      - missed (stretch)
 
 The noise is an estimate from .noise at the calibrated code, because
@@ -262,6 +262,13 @@ below, from the same run.
    * - model cutoff after its own calibration at tt (model)
      - 184 to 216 kHz
      - 197.5 kHz
+
+Sections 5 to 11 and the plots were made on the revision before the
+charging-gate neutralisers, the faster RGC and the recentred replica, and
+have not been redrawn for this revision. Section 4, section 12 and design
+notes section 13 give this revision's figures. The output's range before
+ready (design review D7) has not been taken from this revision's wake
+runs yet.
 
 5. Calibration
 ==============
@@ -473,11 +480,7 @@ to 11 fF of coupling.
 ==============
 
 The rows below are not met, and each stands in signoff/pending with its
-figure and reason. `signoff run signoff/lact.toml --release` was run on the
-revision before the eight-cycle ready and ended SIGNOFF FAIL on the cutoff,
-THD, THD over mismatch and settled-at-ready rows, because a release allows
-no open row that the locked limits do not mark as out of reach. The last
-of these is now met.
+figure and reason, from `signoff run signoff/lact.toml` on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -486,34 +489,24 @@ of these is now met.
    * - Row
      - Figure
      - Cause, with the design notes that record the attempts
-   * - cutoff after calibration (184 to 216 kHz)
-     - 181.7 kHz at ss_hot, 223.1 kHz at ff_cold
-     - The charging devices' gate capacitance lifts the integrators'
-       response by its ratio to the MIM, which the replica does not see
-       (sections 7.4 and 11).
-   * - THD at 50 kHz (-40 dBc)
-     - -38.77 dBc at ff_cold, -38.88 at ss_cold, -39.80 at ff_hot
-     - The loops run in moderate inversion and their class-AB nodes slow at
-       low current. More idle current costs noise and cutoff tracking
-       (sections 7.2 and 7.8).
+   * - enabled power, larger of the search mean and after ready (90 uW)
+     - 128.8 uW over the search at tt, 85.5 uW after ready
+     - The search runs the DAC lines, the off units, the replica, the
+       reference and the comparator, and an integrator start-up burst adds
+       about 13 uA (section 13.9).
    * - THD over 8 mismatch samples at tt (project row)
-     - 5 of 8 samples above -40 dBc, worst -37.05 dBc
-     - The nominal design sits at -40.1 dBc, and p-to-n mismatch turns the
-       class-AB common mode into second harmonic (section 7.2).
+     - 2 of 8 samples above -40 dBc, worst -38.02 dBc
+     - The nominal sits at -41.6 dBc, and only more idle current, paid in
+       noise, lowers the third harmonic (sections 13.5 and 13.8).
    * - headroom budget of 50 mV (project item)
-     - split idle sink -36.1 mV, int1 cascode -3.9 mV at ss_cold; int2 IX
-       sink 5.0 mV at ss_hot
-     - Margins printed by the cal bench at the calibrated code.
-   * - THD at 50 kHz, stretch (-50 dBc)
-     - -38.77 dBc at ff_cold
-     - As the THD row. A stretch row gates nothing.
+     - int2 IX sink -14.1 mV at ss_hot (code 41)
+     - Wider or less degenerated sinks cost THD (section 13.3).
    * - enabled supply current, design limit of 45 uA (project item)
-     - 46.8 uA at tt with half full scale at the input
-     - The DAC lines run at eight times IX0 to hold the ramp error
-       (section 7.5). The specification's 90 uW row is met at 84.2 uW.
+     - 47.5 uA at tt after ready
+     - The recentring raised IX by about 10% (section 13.6).
+   * - THD at 50 kHz, stretch (-50 dBc)
+     - -40.82 dBc at ss_cold
+     - As the THD rows. A stretch row gates nothing.
    * - THD against frequency from the model (project item)
-     - -106 to -91 dBc from 10 to 200 kHz, about 50 dB below the
-       transistors
-     - The model's split and loops are ideal exponentials with no moderate
-       inversion and no loop mismatch (section 7 of this datasheet).
-
+     - about 50 dB below the transistors
+     - The model's loops are ideal exponentials (section 7).

@@ -1030,3 +1030,275 @@ the fault entries built only the netlists or the controller image in their
 copies, so every simulation there stopped on the missing model image and
 neither planted fault was counted as caught. Each fault's build now also
 runs `make model` (and `make layout` where its row simulates drawn cells).
+
+13. Cutoff tracking, rounding, THD and supply
+==============================================
+
+This section covers the changes that took the calibrated cutoff and THD
+into their rows at the five corners. Unless a note says otherwise, its
+figures come from `signoff sim signoff/lact.toml cal --corner CORNER
+--samples 0` and the wake and rgc benches of the same command, with
+lact_caps, lact_reference and lact_integrator simulated from their
+extraction and every other cell from its schematic. Block figures from
+scratch decks are marked as such and are not kept in the project.
+
+13.1 Charging-gate neutralisers
+-------------------------------
+The charging device's Cgs + Cgb (0.70 to 0.76 pF over the corners) lifted
+each integrator near fc and spread the calibrated cutoff from 181.7 kHz
+(ss_hot) to 223.1 kHz (ff_cold). A full-width lvt unit tied from the
+charging gate to the far capacitor node coupled 1.25 times the charging
+unit at idle at every corner, because its whole channel sits at Vds = 0,
+and its coupling swung from 0.78 to 1.00 pF across the THD drive where the
+charging unit moved only from 0.71 to 0.74 pF. Each charging gate now
+carries a 24 um neutraliser (MNp, MNn), which leaves a net coupling of
+180 fF at idle at tt and 125 to 242 fF at the two drive peaks
+(`make neutraliser`). The spread between ss_hot and ff_cold fell from 0.814
+to 0.959 of each other on the integrator alone, and THD improved by 1.1 to
+1.3 dB. With the lift gone, tt calibrated to 174.6 kHz, so the replica was
+recentred (note 13.6). A MIM capacitor from each charging gate to its own
+node restored a lift that tracks the MIM and centred the cutoff without
+recentring (194 to 205 kHz, scratch decks on the schematic integrator), but
+it cost 2.4 dB of THD at ff_hot, because the lift passes through the gate
+diode's nonlinear impedance, so it was not kept.
+
+13.2 Level-shifted output diode
+-------------------------------
+The output cascodes MK kept -4 and 12 mV at ss_cold. The pfet_01v8 diode's
+gate is now driven from its drain through an lvt unit follower (MFp, MFn),
+which raises odp by one Vgs, and MK keeps 404 to 583 mV at ss_cold and
+ss_hot. The follower alone made a two-pole loop with the mirror gates that
+peaked by 1.32 to 1.39 at 1/8 uA, and more follower current peaked harder
+(2.04 at 1/2 uA). A second lvt unit across the follower (MCBp, MCBn), with
+the follower at 1/16 uA, brings the peak to 1.08 at 3.1 MHz with the output
+mirrors at twice their area (W = 10 um, L = 2 um).
+
+13.3 Integrator sink headroom
+-----------------------------
+Sinks of W/L 8 and 4 (32/4) with the degeneration cut to 160 um brought
+every sink above 72 mV at ss_hot and lowered the noise at tt, but THD at
+ff_hot fell from -41.8 to -32.5 dBc (schematic integrator, fixed code).
+THD followed the sink's geometry: -40.2 dBc at 16/8, -38.6 at 16/4, -37.5
+at 32/8 and -35.4 at 32/4, and 140 um resistors with the original sinks
+gave -39.0 dBc at ff_cold. A 5 pF bypass on the ix line did not change it,
+and changing the IB group alone had no effect. The most likely cause is the
+sinks' output conductance on the log-compressed nodes, which was not traced.
+The sinks were left as they were, and their margins at ss_hot stay open in
+signoff/pending.
+
+13.4 Input stage loop against the cutoff
+----------------------------------------
+The RGC's loop crossed unity at 186 to 279 kHz, and its closed-loop input
+path fell by 0.38 to 1.06 dB at 200 kHz over the corners, about 1% of
+cutoff for every 0.05 dB. Most of the phase lag at fc came from the first
+stage's current mirror, whose 3/20 stacked loads put a pole near 240 kHz.
+With the mirror loads at 1.5/10 (the same W/L, gates a quarter of the
+size), a 10/1 second stage at 1 uA, 150 kOhm of nulling resistance and a
+0.5 pF Miller capacitor, the loop crosses at 0.76 to 1.13 MHz with 67 to 83
+degrees of phase margin and 58 to 62 dB of gain at 1 kHz, and the input
+path stays within 0.03 dB to 200 kHz. The input path's share of the
+calibrated cutoff fell from -2.8 to +4.3% to -0.25 to +0.41% (`make
+model-swap` on the RGC change with the split's earlier 12/9 mirror). Three
+other compensations failed. The Miller capacitor alone gave 43 to 47
+degrees at 0.5 pF and 29 to 34 degrees with 1.4 to 1.8 dB of closed-loop
+peaking at 0.31 pF. A nulling resistor of 300 kOhm or more showed 85 to 95
+degrees of margin while the loop stayed near 0 dB from 1.8 to 3 MHz with a
+gain margin near 5 dB and up to 13.7 dB of closed-loop peaking, so the loop
+is judged by its closed-loop input path as well as by its phase margin. A
+second stage left at 0.5 uA gave 56 degrees at ff_hot.
+
+13.5 Split headroom and matching
+--------------------------------
+The split's idle sink sat at -36 mV at ss_cold, because vh lies two
+pfet_01v8_lvt drops below vdd. The matched split devices are now 24/1.5,
+four times the W/L at 2.25 times the area, which lifts vh and leaves the
+sink 110 mV. The deeper split diode also raises sn, and with the 12/9 mirror
+the p-side copy kept 16 mV at ff_hot, where its error made HD2 -40.6 dBc
+and the gain -0.63 dB. A 24/6 mirror keeps 100 mV there (HD2 -64.9 dBc). At
+32/1 the headroom grew but the short channel raised HD2 to -47 dBc, and at
+16/2 the sink kept 27.6 mV at ss_cold. Twice the split's idle current gave
+-43.8 dBc at ff_cold but moved the cutoff there by +16%, the gain to
++0.94 dB and the noise at that corner from 137 to 193 uV, so it was not
+kept.
+
+13.6 Search rounded down, and recentring
+----------------------------------------
+The controller keeps a bit while the ramp stays below the trip, and the
+replica's half unit added current, so the code was the exact trip less a
+half, rounded down. The replica's fixed group was first made 31 units,
+which with the half unit in lact_dac_bias gives 31.5, and `make model-swap`
+then found the code within 0.43 LSB of the trip of an exact copy of IX at
+every corner (table below, model, revision before the neutralisers were
+merged). The series half unit measures 0.58 of a unit, so the code
+switches about 0.08 LSB early.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model's trip, fraction
+     - trip of an exact copy
+     - code found (model)
+     - code minus exact trip
+   * - tt
+     - 20.83
+     - 20.43
+     - 20
+     - -0.43
+   * - ss_cold
+     - 17.19
+     - 16.77
+     - 17
+     - +0.23
+   * - ss_hot
+     - 35.79
+     - 35.38
+     - 35
+     - -0.38
+   * - ff_cold
+     - 8.28
+     - 7.88
+     - 8
+     - +0.12
+   * - ff_hot
+     - 23.02
+     - 22.61
+     - 23
+     - +0.39
+
+With the neutralisers, the faster RGC and the rounding together, the
+calibrated cutoff came out 184.7 kHz at tt, 175.8 at ss_cold, 181.0 at
+ss_hot, 186.8 at ff_cold and 196.1 at ff_hot, so typical had to rise by
+about 8%, which needs about 10% more IX (the cutoff now moves about 0.85
+times as fast as IX). Main DAC units of seven fingers against the replica's
+five (IX 17% higher, fixed group 34) gave 202.8 kHz at tt but took the line
+load up, and together with the RGC sinks of note 13.7 on nbias the first
+ramp's copy current came out 3.4% (tt) to 10.7% (ss_cold) low. Seven
+fingers with the fixed group at 31 gave 210.7 kHz at tt, 223.7 at ff_hot
+and 205.3 uV of noise. The replica's fixed group is now 26 units (26.5 with
+the half unit), five units short of the main outputs besides the half unit
+that makes the search round, which leaves the lines as they were and moves
+IX by 8 to 13% over the used codes. The shift is larger at low codes, so
+ff_cold rose most, which the spread could carry (note 13.9).
+
+13.7 RGC sink noise and the nbias line
+--------------------------------------
+The extra IX of the recentring raised the noise at tt to 202.3 uV. The
+largest single contributors were the RGC sinks (32.5 and 27.4 uV a device,
+0.060 mV together, half of it flicker). Four sink units of W = 25 um,
+L = 4 um in series keep the W/L of the two 12.5/4 units and the L = 4 um
+bin of the nbias diode at four times the area, and brought the RGC's share
+from 86 to 75 uV. On nbias, however, their 800 um2 of gate took charge
+that only iref replaces at wake, and the first ramp's copy current came out
+1.1% (tt) to 3.6% (ss_cold) low. Three units in series (2.25 times the area)
+gave 199.1 uV at tt and 0.60% at ss_cold. A 0.5 MOhm resistor between
+nbias and the sink gates spread the same charge into the ramps (2.7 to
+10.8%). The sinks now mirror a diode of their own in lact_bias (MNR, fed by
+a 1 uA pbias copy MPR), whose noise reaches both sides alike and cancels in
+the difference. The noise at tt is 197.0 uV and the ramp error 0.08 to
+0.23% over the corners, for 1 uA more supply.
+
+13.8 THD by stage
+-----------------
+cal prints HD2 and HD3 of the output and HD3 of each integrator's output
+copies. At the five corners the nominal THD is HD3 (HD2 -51 to -60 dBc),
+and HD3 grows along the chain: -49 to -53 dBc at the first integrator's
+copies, -42 to -45 dBc at the second's, and about 1.5 dB more through the
+second integrator's pfet mirrors and the output mirror. A static sweep of
+one schematic integrator with an ideal class-AB drive (scratch deck) gave
+-49.7 dBc at the THD drive, the same as in the circuit, and -75.6 dBc with
+the lvt loop devices replaced by ideal exponentials. Widening every lvt
+device two or four times or doubling its length moved it by under 0.5 dB,
+while the idle current moved it by about 4 dB a doubling (-46.3, -49.7 and
+-53.6 dBc at 0.25, 0.5 and 1.0 uA). The third harmonic therefore comes from
+the slope of the lvt unit's law changing with current, not from moderate
+inversion, and only the ratio of idle to signal current reduces it. A
+class-A feed of half the second integrator's IX into each of its inputs
+(scratch leaf with a copy of that IX) gave -43.4 dBc at tt and -42.1 dBc at
+ff_cold, and a quarter of IX -42.2 and -41.0 dBc, but the noise at tt rose
+from 190.0 to 217.7 and 203.4 uV, because the second integrator's loops
+carry the extra idle current. Twice the split's idle current gave -41.6 dBc
+at tt for 202.6 uV. Neither was kept, and THD stays 2 to 3 dB short of the
+-43 dBc design target while meeting the -40 dBc row.
+
+13.9 Supply current over the search
+-----------------------------------
+The DAC lines' diodes and sinks run at eight times IX0 only while the code
+can change. From the final code, a third of vdp's group and half of vdc's
+leave the lines, their joins open, their sinks stop and their gates are
+pulled to vdd. A first version let the lines drop to a third and joined
+the search groups only while pd was low. The search diode then waited at
+vdd through the synchroniser cycles and delayed the line by about 2 us, so
+the first wake at tt returned code 32, and at ss_hot the output settled
+1.3 us after ready. The groups are now active from en rising until pd
+rises, and a node that trips about 6 us after en tells the synchroniser
+cycles from the final code, because a latch left static operating points
+metastable and a version active in power-down drew 81 uA. Each sink is the
+same device behind a switch of the same width per sink, so IX moves by
+0.006% when the groups leave. The wake bench now prints the mean supply
+power over the search and after ready, and on_uw is the larger. At tt the
+search draws 128.8 uW and the filter after ready 85.5 uW. The search draws
+more than the settled filter because the DAC lines, the units of the bits
+that are off, the replica, the reference and the comparator all run, and
+an integrator start-up burst in the first search cycles (up to 300 uA,
+147 uA over 8 us) adds about 13 uA to the mean. The power row, which takes
+the larger figure, is therefore missed (signoff/pending).
+
+13.10 Crossings of this revision
+--------------------------------
+`make crossings` was run once on this revision (rgc, wake and cal at five
+crossings, with tt at 1.62 V and -40 C added to the four of section 9, and
+the comparator's offset with five samples). The table gives the figures,
+misses included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (row)
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_rc_low
+     - ff_rc_high
+     - tt_cold_lv
+   * - calibrated code
+     - 21
+     - 28
+     - 12
+     - 42
+     - 17
+   * - cutoff, kHz (184 to 216)
+     - 190.9
+     - 212.3
+     - 212.2
+     - 186.6
+     - 196.5
+   * - DC gain, dB (-1 to +1)
+     - +0.36
+     - -0.32
+     - +0.30
+     - -1.21, missed
+     - +0.31
+   * - THD, dBc (at most -40)
+     - -41.3
+     - -41.5
+     - -39.7, missed
+     - -46.0
+     - -40.6
+   * - ramp error, % (at most 0.5)
+     - 0.18
+     - 0.08
+     - 0.23
+     - 0.07
+     - 0.21
+   * - settled at ready, us late (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The cutoff holds at every crossing. The DC gain at ff_rc_high (code 42,
+-1.21 dB) and THD at ss_rc_low (-39.7 dBc) miss. The gain there follows the
+sinks' headroom at the highest codes (note 13.3), and THD the idle-current
+limit of note 13.8. Both are recorded here, and neither crossing is a
+sign-off corner. The comparator's offset met its row at every crossing.

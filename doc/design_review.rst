@@ -410,3 +410,144 @@ calibrations, the 3-bit count saturating at 7, the fixed read times of the
 cal and model benches (1.5 us after ready) and the wake bench's windows,
 and settle_us of 52.5 us at the five corners and at ff_rc_high, which
 leaves 7.5 us to the 60 us row.
+
+6. Findings on the class-AB circuit with its core drawn
+=======================================================
+
+A review of the class-AB circuit with its integrators, capacitor array and
+reference drawn ran the sign-off, eight crossings of the calibration bench
+and a further mismatch draw, and read the integrator, split and RGC
+netlists. The table keeps each finding with its fix and the run that
+covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Calibrated cutoff 181.7 kHz at ss_hot and 223.1 kHz at ff_cold, and
+       220.9 and 182.1 kHz at the capacitor crossings, because the charging
+       device's gate coupling lifts the response in proportion to its ratio
+       to the MIM.
+     - serious
+     - Neutralisers on the charging gates, a faster RGC, a rounding search
+       and the replica recentred (design notes 13.1, 13.4 and 13.6).
+     - cal at every corner (rows cutoff and cutoff_tt); `make crossings`
+       (design notes 9).
+   * - D2
+     - THD -38.77 to -39.80 dBc at three corners and 5 of 8 mismatch
+       samples above -40 dBc at tt; the split's idle sink in triode at
+       ss_cold.
+     - serious
+     - Split headroom and area, output diode level-shifted, output mirrors
+       at twice their area; cal prints HD2, HD3 and HD3 by stage (design
+       notes 13.2, 13.5 and 13.8).
+     - cal at every corner (row thd) and over 8 samples at tt (row
+       thd_mismatch_tt).
+   * - D3
+     - The model gives -93 dBc at 50 kHz where the transistors give -40.1.
+     - serious
+     - None in this revision. The model's loops keep one exponential law.
+     - Open item model_thd in signoff/pending.
+   * - D4
+     - DC gain -0.99 dB at ff, 1.98 V, 85 C with resistors and capacitors
+       high.
+     - minor
+     - That crossing (ff_rc_high) is run by `make crossings`.
+     - `make crossings` (design notes 9).
+   * - D5
+     - 46.8 uA with half full scale at the input against the plan's 45 uA.
+     - minor
+     - DAC lines drop at the final code (design notes 13.9).
+     - wake.after_ready_ua at tt (open item power_budget while above 45).
+   * - D6
+     - A distribution's own python3 refuses pip installs, so .ci/run stops.
+     - minor
+     - .ci/run installs python3-venv, and the Makefile runs every Python
+       step from a virtual environment under build/.
+     - .ci/run on a clean clone with an empty HOME.
+   * - D7
+     - The output swing before ready is not given.
+     - minor
+     - The datasheet gives the range of the differential output from en to
+       ready at each corner.
+     - wake bench waveforms, read by doc/plots.py.
+   * - D8
+     - A further draw of 8 mismatch samples gave DC gain from -0.14 to
+       +0.95 dB at tt.
+     - minor
+     - Project row on the gain of every sample; split devices at 2.25 and
+       output mirrors at twice their area.
+     - cal over 8 samples at tt (row dc_gain_mismatch_tt).
+
+7. Findings on the plan, revision 4
+===================================
+
+A reviewer who had no part in revision 4 worked its changes by hand and
+with a charge-sheet model of the loop unit. The table keeps each finding
+with the fix and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Full neutralisation leaves 0.19 (d ln MIM - d ln Cox) of spread, -4.1%
+       at ff_cold.
+     - serious
+     - Neutralisers at 0.75 of the charging unit's Cgs + Cgb, a net 25% of
+       the coupling at idle (design notes 13.1).
+     - `make neutraliser`; cal at every corner (row cutoff).
+   * - F2
+     - The search returns floor(x - 0.5), one LSB low on average.
+     - serious
+     - Replica fixed group short of the main outputs by half a unit and by
+       the recentring (design notes 13.6).
+     - `make model-swap` prints the rounding at every corner;
+       tests/test_netlists.py holds the replica's fixed group.
+   * - F3
+     - A full-width neutraliser over-cancels by 0.12 to 0.17 pF and swings
+       within each cycle.
+     - serious
+     - Sized from one-device decks at idle and at both THD peaks; THD run at
+       every corner before drawing.
+     - `make neutraliser`; cal at every corner (row thd).
+   * - F4
+     - A stored code used at another temperature gives 135 to 140 kHz.
+     - serious
+     - Not built in this revision. The controller has no stored code, so
+       every wake runs the full search.
+     - None yet.
+   * - F5
+     - The output cascode keeps -4 to +12 mV at ss_cold.
+     - serious
+     - Output diode level-shifted through an lvt follower with a bypass unit
+       (design notes 13.2).
+     - cal margins at ss_cold and ss_hot (sat_int*_cascode_mv).
+   * - F6
+     - A power figure taken after ready hides the search's draw.
+     - minor
+     - The wake bench prints the search mean and the figure after ready, and
+       on_uw takes the larger (design notes 13.9).
+     - wake at tt (row power_on, open in signoff/pending).
+   * - F7
+     - Mismatch adds about -40 dBc of its own, so -43 dBc nominal is needed.
+     - minor
+     - Split and output mirrors at about twice their area.
+     - cal over 8 samples at tt (row thd_mismatch_tt).
+   * - F8
+     - An RGC crossing at 1 MHz still leaves |Zin| at 3.4% of the resistor.
+     - minor
+     - The target is the input path's share of the cutoff (design notes
+       13.4).
+     - `make model-swap`, input path group.

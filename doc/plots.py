@@ -62,8 +62,8 @@ def response():
 
 
 def wake():
-    time, (diff, ready, _, enable) = read_real(RUNS / "wake" / "tt" / "wake_out.txt", count=4,
-                                               single_scale=True)
+    time, (diff, ready, _, enable, _) = read_real(RUNS / "wake" / "tt" / "wake_out.txt", count=5,
+                                                  single_scale=True)
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.plot(time * 1e6, diff * 1e3, label="outp - outn")
     axes.plot(time * 1e6, ready / ready.max() * 150, label="ready (scaled)")
@@ -77,6 +77,21 @@ def wake():
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lact_wake.png")
+
+
+def swing_before_ready():
+    """Range of the differential output from en rising to ready, at each corner."""
+    print("| corner | min, mV | max, mV |")
+    print("|---|---|---|")
+    for corner in CORNERS:
+        time, (diff, ready, _, enable, _) = read_real(RUNS / "wake" / corner / "wake_out.txt", count=5,
+                                                      single_scale=True)
+        start = time[np.argmax(enable > enable.max() / 2)]
+        stop = time[np.argmax(ready > ready.max() / 2)]
+        if not stop > start:
+            raise SystemExit(f"{corner}: ready does not follow en")
+        window = (time >= start) & (time < stop)
+        print(f"| {corner} | {diff[window].min() * 1e3:.0f} | {diff[window].max() * 1e3:.0f} |")
 
 
 def calibration():
@@ -138,6 +153,7 @@ def distortion(folder):
 if __name__ == "__main__":
     response()
     wake()
+    swing_before_ready()
     calibration()
     noise()
     distortion(ROOT / "build" / "model_thd" / "spec" / "model_thd" / "tt")

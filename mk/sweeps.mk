@@ -8,9 +8,9 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high,tt_cold_lv
 # Mismatch rows are left out except for the comparator's, which runs five
 # samples a crossing. The tables land in build/crossings*/spec/table.md.
 crossings: build
-	-signoff sim sweeps/crossings.toml rgc wake cal --corner $(CROSSINGS) --samples 0 -j 4 \
+	-signoff sim sweeps/crossings.toml rgc wake cal --corner $(CROSSINGS) --samples 0 -j 3 \
 	  --out build/crossings
-	-signoff sim sweeps/crossings.toml offset --corner $(CROSSINGS) --samples 5 -j 4 \
+	-signoff sim sweeps/crossings.toml offset --corner $(CROSSINGS) --samples 5 -j 3 \
 	  --out build/crossings_offset
 
 # Charging-gate coupling against the neutraliser's gate capacitance at idle

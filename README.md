@@ -47,14 +47,14 @@ below gives the worst corner of the main rows.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| cutoff after calibration | 184 to 216 kHz | 199.0 | 181.7 (ss_hot), 223.1 (ff_cold) | open |
+| cutoff after calibration | 184 to 216 kHz | 200.0 | 191.2 (ss_cold), 211.4 (ff_hot) | met |
 | enable to settled output | at most 60 us | 52.5 | 52.5 (every corner) | met |
-| DC gain after calibration | -1 to +1 dB | +0.20 | +0.64 (ff_cold) | met |
-| THD at 50 kHz, half-bias peak | at most -40 dBc | -40.1 | -38.8 (ff_cold) | open |
-| input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 191.1 | tt only | met |
-| enabled power | at most 90 uW | 84.2 | tt only | met |
-| power-down supply current | at most 50 nA | 22.5 | tt only | met |
-| model against transistors | at most 3% | 0.75% | 1.02% (ff_hot) | met |
+| DC gain after calibration | -1 to +1 dB | +0.21 | +0.57 (ff_cold) | met |
+| THD at 50 kHz, half-bias peak | at most -40 dBc | -41.6 | -40.8 (ss_cold) | met |
+| input-referred noise, 1 Hz to 200 kHz | at most 200 uV | 197.0 | tt only | met |
+| enabled power, larger of search mean and after ready | at most 90 uW | 128.8 (85.5 after ready) | tt only | open |
+| power-down supply current | at most 50 nA | 22.3 | tt only | met |
+| model against transistors | at most 3% | 1.79% | 2.59% (ff_hot) | met |
 
 Rows that are not met stand in signoff/pending with their figures and
 reasons, and `.ci/run` prints that list at the end.
