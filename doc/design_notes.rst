@@ -1242,7 +1242,11 @@ more than the settled filter because the DAC lines, the units of the bits
 that are off, the replica, the reference and the comparator all run, and
 an integrator start-up burst in the first search cycles (up to 300 uA,
 147 uA over 8 us) adds about 13 uA to the mean. The power row, which takes
-the larger figure, is therefore missed (signoff/pending).
+the larger figure, is therefore missed (signoff/pending). This is a trade
+of the row's definition rather than of the circuit: before this revision
+the row took the figure after ready, 84.2 uW at tt, and that figure is
+85.49 uW on this revision, inside the 90 uW limit, while the search mean
+that the row now takes is 128.78 uW (wake bench at tt, same run).
 
 13.10 Crossings of this revision
 --------------------------------
