@@ -353,7 +353,9 @@ attenuation above those frequencies.
 
 en rising starts the sequence below. en falling resets the code to 32,
 powers every branch down and pulls every gate line, vref, the comparator
-nodes and the integrator capacitor nodes to a rail within 1 us.
+nodes and the integrator capacitor nodes to a rail within 1 us. While en
+stays high the code is held, and the cutoff drifts as the die temperature
+moves away from that of the last wake. A fall and rise of en retunes it.
 
 ==========================================  ======  ==========
 Phase                                       Cycles  Cumulative
