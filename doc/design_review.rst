@@ -476,7 +476,8 @@ covers it now.
      - minor
      - The datasheet gives the range of the differential output from en to
        ready at each corner.
-     - wake bench waveforms, read by doc/plots.py.
+     - Not given yet (open item output_range_before_ready in
+       signoff/pending).
    * - D8
      - A further draw of 8 mismatch samples gave DC gain from -0.14 to
        +0.95 dB at tt.
@@ -527,7 +528,7 @@ with the fix and the run that covers it now.
      - serious
      - Not built in this revision. The controller has no stored code, so
        every wake runs the full search.
-     - None yet.
+     - None yet (open item stored_code in signoff/pending).
    * - F5
      - The output cascode keeps -4 to +12 mV at ss_cold.
      - serious
